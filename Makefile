@@ -22,7 +22,8 @@ demo:
 	signoff sim $(CONFIG) func --corner tt
 
 dr:
-	signoff sim $(CONFIG) dr_tt --corner tt
+	signoff sim $(CONFIG) dr_est_2m --corner tt
+	signoff sim $(CONFIG) dr_est_20m --corner tt
 
 clean:
 	rm -rf build spec

@@ -4,6 +4,9 @@
 .include kq_biquad.spice
 .include kq_gain.spice
 
+* Every npn13G2 here and in the blocks carries selft=0. The kit's self-heating network
+* returns NaN at these currents and when cold, and no device dissipates over 0.1 mW.
+
 .subckt kq_core VCC GND INP INN OUTP OUTN IB1 IB2 ITAIL
 xadder VCC GND INP INN C D E F TADD kq_adder
 xbiquad VCC GND E F N1P N1N N2P N2N T1 T2 T3 TCM kq_biquad
@@ -45,7 +48,7 @@ xcg7 N2N GND cap_cmim w=31.6u l=31.6u
 xcg8 N2N GND cap_cmim w=31.6u l=31.6u
 
 * I2 sinks, 8 units each from IB2 = I2/8
-xmb2 IB2 IB2 GND GND sg13_hv_nmos w=24u l=4u ng=2 ad=9.6p as=9.6p pd=50u ps=50u ; 26.5 uA at gm/ID 6, long for a 2 % range-to-range ratio
+xmb2 IB2 IB2 GND GND sg13_hv_nmos w=24u l=4u ng=2 ad=9.6p as=9.6p pd=50u ps=50u ; 26.5 uA, gm/ID 6 (hv_nmos.csv row 814 at L 2), L 4 for a 2 % range-to-range ratio
 xmt1 T1 IB2 GND GND sg13_hv_nmos w=192u l=4u ng=16 ad=77p as=77p pd=396u ps=396u ; g1 tail, I2
 xmt2 T2 IB2 GND GND sg13_hv_nmos w=192u l=4u ng=16 ad=77p as=77p pd=396u ps=396u ; g2 tail, I2
 xmt3 T3 IB2 GND GND sg13_hv_nmos w=192u l=4u ng=16 ad=77p as=77p pd=396u ps=396u ; g3 tail, I2

@@ -1,0 +1,29 @@
+import argparse
+
+from filterbench import (RANGES, TRIM_TEMP, TRIM_VDD, BenchError, Filterbench, log, main,
+                         open_session, write_deck)
+
+
+def measure(run, range_name):
+    deck = write_deck(run, "none", range_name)
+    with open_session(run, deck) as session:
+        bench = Filterbench(session, run, range_name)
+        trim = bench.trim(log)
+
+        held = bench.ac(trim.code, run.vdd, run.temp)
+        log(f"held code {trim.code} at {run.temp} C, {run.vdd} V: f0 {held.f0 / 1e6:.5g} MHz, "
+            f"Q {held.q:.5g}, phase {held.phase_deg:.1f} deg")
+        if held.inverted:
+            raise BenchError(f"code {trim.code} at {run.temp} C and {run.vdd} V: peak inverted, "
+                             "the loop gain is above 1 and the filter oscillates")
+
+    return {"f0_mhz": held.f0 / 1e6, "q": held.q, "q_trim": trim.q, "trim_code": trim.code}
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser(
+        description=f"trim at {TRIM_TEMP} C and {TRIM_VDD} V, then centre frequency and Q "
+                    "with the code held at the run's temperature and supply")
+    parser.add_argument("--range", required=True, choices=sorted(RANGES))
+    arguments = parser.parse_args()
+    main(lambda run: measure(run, arguments.range))

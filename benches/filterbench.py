@@ -1,0 +1,251 @@
+import math
+import re
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.ac import MeasureError, read_ac, read_tran, resonance  # noqa: E402
+from measure.envelope import envelope_tau  # noqa: E402
+from measure.session import Session, SessionError  # noqa: E402
+from measure.trim import TrimError, search  # noqa: E402
+
+# phase of v(OUTP)-v(OUTN) over the input at f0 when the loop gain is under 1
+EXPECTED_PEAK_PHASE_DEG = 0.0
+
+TRIM_TEMP = 27
+TRIM_VDD = 3.3
+INPUT_DROP = 0.95
+SOURCE_OHMS = "1k"
+EDGE = "2n"
+
+RANGES = {"2m": (0, 2e6), "20m": (1, 20e6)}
+SWEEP_SPAN = (0.2, 5.0)
+SWEEP_POINTS_PER_DECADE = 200
+SETTLE_TAUS = 6
+TRAN_POINTS_PER_PERIOD = 20
+
+
+# Newton on the whole filter fails now and then at a point that another shunt or gmin solves.
+# These sets are tried in order, each on a fresh reset, and a point that none solves fails.
+OPERATING_POINT_LADDER = (
+    ("option rshunt=1e12 gmin=1e-12",),
+    ("option rshunt=1e11 gmin=1e-12",),
+    ("option rshunt=1e12 gmin=1e-11",),
+    ("option rshunt=1e10 gmin=1e-12",),
+)
+OPERATING_POINT_FAILURE = re.compile(r"operating point|timestep too small|gmin stepping|source stepping",
+                                     re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass
+class Run:
+    folder: Path
+    header: Path
+    netlist: Path
+    top: Path
+    temp: float
+    vdd: float
+
+
+def run_from_environment():
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                 "SIGNOFF_TEMP", "SIGNOFF_VDD") if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)} (run under signoff, or set them by hand)")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    top = Path.cwd() / "cells" / "klobiquad.spice"
+    for path in (header, netlist, top):
+        if not path.is_file():
+            raise BenchError(f"{path}: no such file")
+    if not folder.is_dir():
+        raise BenchError(f"{folder}: no such folder")
+    try:
+        temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError("SIGNOFF_TEMP and SIGNOFF_VDD must be numbers") from None
+    return Run(folder, header.resolve(), netlist.resolve(), top.resolve(), temp, vdd)
+
+
+def _source_chain(name, plus, minus, waves, first_ac):
+    lines, node = [], plus
+    for index, wave in enumerate(waves):
+        end = minus if index == len(waves) - 1 else f"{name}{index + 1}"
+        ac = f" ac {first_ac}" if index == 0 else ""
+        lines.append(f"v{name}{index} {node} {end} dc 0{ac} {wave}".rstrip())
+        node = end
+    return lines
+
+
+STIMULI = {
+    "none": ([""], [""]),
+    "step": (["pwl(0 0 {tdel} 0 {tdel+" + EDGE + "} {ain/2})"],
+             ["pwl(0 0 {tdel} 0 {tdel+" + EDGE + "} {-ain/2})"]),
+    "tone": (["sin(0 {ain/2} {fsig})"], ["sin(0 {-ain/2} {fsig})"]),
+    "tones": (["sin(0 {ain/2} {fsig/2})", "sin(0 {ain/2} {fsig})", "sin(0 {ain/2} {2*fsig})"],
+              ["sin(0 {-ain/2} {fsig/2})", "sin(0 {-ain/2} {fsig})", "sin(0 {-ain/2} {2*fsig})"]),
+}
+
+
+def write_deck(run, stimulus, range_name, saves=(), input_drop=INPUT_DROP):
+    """Testbench deck around klobiquad. input_drop is the input common mode below VCC in
+    volts, or the name of a parameter (starting at INPUT_DROP) that alterparam can move."""
+    plus, minus = STIMULI[stimulus]
+    level = RANGES[range_name][0]
+    bits = " ".join(f"b{bit}=0" for bit in range(6))
+    if isinstance(input_drop, str):
+        drop_parameter = [f".param {input_drop}={INPUT_DROP}"]
+        common_mode = "vcm cm 0 dc {vdd-" + input_drop + "}"
+    else:
+        drop_parameter = []
+        common_mode = "vcm cm 0 dc {vdd-" + f"{input_drop:g}" + "}"
+    lines = [
+        "* klobiquad filter testbench",
+        f".include {run.header}",
+        f".include {run.netlist}",
+        f".include {run.top}",
+        f".param rng={level} {bits}",
+        ".param ain=0 fsig=1meg tdel=1u",
+        *drop_parameter,
+        " ".join([".save v(outp) v(outn)", *saves]),
+        "",
+        "vcc vcc 0 dc {vdd}",
+        "",
+        "* input from the driving stage",
+        common_mode,
+        *_source_chain("inp", "srcp", "cm", plus, "0.5"),
+        *_source_chain("inn", "srcn", "cm", minus, "0.5 180"),
+        f"rsrcp srcp inp {SOURCE_OHMS}",
+        f"rsrcn srcn inn {SOURCE_OHMS}",
+        "",
+        "* range and trim pins",
+        "vrange rangesrc 0 dc {rng*vdd}",
+        f"rrange rangesrc range {SOURCE_OHMS}",
+    ]
+    for bit in range(6):
+        lines += [f"vq{bit} qsrc{bit} 0 dc {{b{bit}*vdd}}",
+                  f"rq{bit} qsrc{bit} qtrim{bit} {SOURCE_OHMS}"]
+    lines += [
+        "",
+        "xdut vcc 0 inp inn outp outn range qtrim0 qtrim1 qtrim2 qtrim3 qtrim4 qtrim5 klobiquad",
+        "",
+        "* 20 kohm differential load returned to the output common mode",
+        "rloadp outp ocm 10k",
+        "rloadn ocm outn 10k",
+        "cloadp outp 0 1p",
+        "cloadn outn 0 1p",
+        ".end",
+    ]
+    deck = run.folder / f"klobiquad_{range_name}_{stimulus}.cir"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+class Filterbench:
+    def __init__(self, session, run, range_name):
+        self.session = session
+        self.run = run
+        self.count = 0
+        self.select_range(range_name)
+
+    def select_range(self, range_name):
+        self.range_name = range_name
+        self.level, self.nominal = RANGES[range_name]
+
+    def _data_file(self, kind):
+        self.count += 1
+        path = self.run.folder / f"{kind}_{self.range_name}_{self.count:03d}.txt"
+        if path.exists():
+            path.unlink()
+        return path
+
+    def set_point(self, code, vdd, temp, **parameters):
+        if not 0 <= code <= 63:
+            raise BenchError(f"trim code {code} outside 0 to 63")
+        values = {"vdd": vdd, "rng": self.level, **parameters}
+        values.update({f"b{bit}": (code >> bit) & 1 for bit in range(6)})
+        # reset restores the deck's own .temp, so the temperature is set after it
+        point = [*(f"alterparam {name}={value:.9g}" for name, value in values.items()),
+                 "reset", f"option temp={temp:.9g}"]
+        for rung, options in enumerate(OPERATING_POINT_LADDER):
+            try:
+                self.session.run(*point, *options, "op")
+                return
+            except SessionError as error:
+                if not OPERATING_POINT_FAILURE.search(str(error)) or rung == len(OPERATING_POINT_LADDER) - 1:
+                    raise
+                log(f"no operating point at code {code}, {temp:g} C, {vdd:g} V with "
+                    f"{' '.join(options)}; trying the next set")
+
+    def ac(self, code, vdd, temp):
+        self.set_point(code, vdd, temp)
+        low, high = (factor * self.nominal for factor in SWEEP_SPAN)
+        path = self._data_file("ac")
+        self.session.run("destroy all", f"ac dec {SWEEP_POINTS_PER_DECADE} {low:.6g} {high:.6g}",
+                         f"wrdata {path} v(outp)-v(outn)")
+        frequency, response = read_ac(path)
+        return resonance(frequency, response, EXPECTED_PEAK_PHASE_DEG)
+
+    def tran(self, code, vdd, temp, stop, start, f_highest, **parameters):
+        self.set_point(code, vdd, temp, **parameters)
+        step = 1.0 / (TRAN_POINTS_PER_PERIOD * f_highest)
+        path = self._data_file("tran")
+        self.session.run("destroy all", f"tran {step:.6g} {stop:.9g} {start:.9g} {step:.6g}",
+                         f"wrdata {path} v(outp)-v(outn)")
+        return read_tran(path)
+
+    def trim(self, log):
+        def evaluate(code):
+            result = self.ac(code, TRIM_VDD, TRIM_TEMP)
+            log(f"trim {self.range_name} code {code}: f0 {result.f0 / 1e6:.5g} MHz, Q {result.q:.5g}, "
+                f"phase {result.phase_deg:.1f} deg{', inverted' if result.inverted else ''}")
+            return result.q, result.inverted
+
+        result = search(evaluate)
+        if result.inverted:
+            raise BenchError(f"range {self.range_name}: every code from {result.code} is inverted "
+                             "(loop gain above 1), no trim code exists")
+        return result
+
+
+def settle_time(f0):
+    return SETTLE_TAUS * envelope_tau(f0)
+
+
+def whole_periods(duration, frequency):
+    return math.ceil(duration * frequency) / frequency
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def report(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is {value}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(body):
+    try:
+        run = run_from_environment()
+        figures = body(run)
+        report(figures)
+    except (BenchError, MeasureError, SessionError, TrimError) as error:
+        log(f"error: {error}")
+        sys.exit(1)
+
+
+def open_session(run, deck):
+    return Session(deck, run.folder, log=run.folder / f"{deck.stem}.session.log")

@@ -1,0 +1,45 @@
+import argparse
+
+from filterbench import (RANGES, BenchError, Filterbench, log, main, open_session, settle_time,
+                         whole_periods, write_deck)
+from measure.spectrum import selectivity_db, worst
+
+TONE_VOLTS = 0.3e-3
+WINDOW_PERIODS = 4
+
+
+def measure(run):
+    figures, selectivity = {}, {}
+    deck = write_deck(run, "tones", "2m")
+    with open_session(run, deck) as session:
+        bench = Filterbench(session, run, "2m")
+        for range_name in sorted(RANGES, key=lambda name: RANGES[name][1]):
+            bench.select_range(range_name)
+            trim = bench.trim(log)
+            response = bench.ac(trim.code, run.vdd, run.temp)
+            if response.inverted:
+                raise BenchError(f"range {range_name}, code {trim.code}: peak inverted at "
+                                 f"{run.temp} C and {run.vdd} V, the filter oscillates")
+            f0 = response.f0
+
+            # window of whole periods of f0/2 after the envelope has settled
+            base = f0 / 2
+            settle = whole_periods(settle_time(f0), base)
+            stop = settle + WINDOW_PERIODS / base
+            time, value = bench.tran(trim.code, run.vdd, run.temp, stop, settle - 1 / base,
+                                     2 * f0, ain=TONE_VOLTS, fsig=f0)
+            selectivity[range_name] = selectivity_db(time, value, f0, WINDOW_PERIODS)
+            log(f"range {range_name}: code {trim.code}, f0 {f0 / 1e6:.5g} MHz, Q {response.q:.4g}, "
+                f"selectivity {selectivity[range_name]:.2f} dB")
+            figures.update({f"selectivity_{range_name}_db": selectivity[range_name],
+                            f"f0_{range_name}_mhz": f0 / 1e6, f"q_{range_name}": response.q})
+
+    _, figures["selectivity_db"] = worst(selectivity, higher_is_better=True)
+    return figures
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser(
+        description="trim each range, then three equal tones at f0/2, f0 and 2 f0")
+    parser.parse_args()
+    main(measure)
