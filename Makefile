@@ -1,9 +1,12 @@
 PYTHON ?= python3
 CONFIG := signoff/klobiquad.toml
 
-.PHONY: all tables test signoff check demo dr clean
+.PHONY: all deps tables test signoff check demo dr plots clean
 
 all: tables
+
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 tables:
 	$(PYTHON) tables/build.py --out build/tables
@@ -14,16 +17,19 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
-check: tables test signoff
+check: deps tables test signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-demo:
+demo: deps
 	signoff sim $(CONFIG) func --corner tt
 
-dr:
+dr: deps
 	signoff sim $(CONFIG) dr_est_2m --corner tt
 	signoff sim $(CONFIG) dr_est_20m --corner tt
+
+plots:
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build spec

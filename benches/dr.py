@@ -25,22 +25,8 @@ def measure(run, range_name):
         if small.inverted:
             raise BenchError(f"code {trim.code}: peak inverted, the filter oscillates")
         f0 = small.f0
-        low, high = (factor * f0 for factor in BAND)
-
-        # noise and gain over the band
-        bench.set_point(trim.code, run.vdd, run.temp)
-        noise_path, gain_path = bench._data_file("noise"), bench._data_file("gain")
-        session.run("destroy all", f"noise v(outp,outn) vinp0 dec {NOISE_POINTS_PER_DECADE} {low:.6g} {high:.6g}",
-                    "setplot noise1", f"wrdata {noise_path} onoise_spectrum")
-        session.run("destroy all", f"ac dec {NOISE_POINTS_PER_DECADE} {low:.6g} {high:.6g}",
-                    f"wrdata {gain_path} v(outp)-v(outn)")
-        spectrum = read_wrdata(noise_path, 2)
-        frequency, gain = read_ac(gain_path)
-        total = integrated_rms(spectrum[:, 0], spectrum[:, 1], low, high)
-        source = source_rms(frequency, gain, SOURCE_OHMS, run.temp + 273.15, low, high)
-        if source >= total:
-            raise BenchError(f"source noise {source:.4g} V is not below the total {total:.4g} V")
-        own = math.sqrt(total ** 2 - source ** 2)
+        # rounded as the command is written, so the integration band and the sweep agree
+        low, high = (float(f"{factor * f0:.6g}") for factor in BAND)
 
         # THD sweep at f0
         settle = whole_periods(settle_time(f0), f0)
@@ -56,6 +42,22 @@ def measure(run, range_name):
                 break
             vin *= AMPLITUDE_STEP
         level = level_at(points, THD_TARGET)
+
+        # noise last, since the deck saves only the outputs and noise needs save all
+        bench.set_point(trim.code, run.vdd, run.temp)
+        noise_path, gain_path = bench._data_file("noise"), bench._data_file("gain")
+        session.run("destroy all", "save all",
+                    f"noise v(outp,outn) vinp0 dec {NOISE_POINTS_PER_DECADE} {low:.6g} {high:.6g}",
+                    "setplot noise1", f"wrdata {noise_path} onoise_spectrum")
+        session.run("destroy all", f"ac dec {NOISE_POINTS_PER_DECADE} {low:.6g} {high:.6g}",
+                    f"wrdata {gain_path} v(outp)-v(outn)")
+        spectrum = read_wrdata(noise_path, 2)
+        frequency, gain = read_ac(gain_path)
+        total = integrated_rms(spectrum[:, 0], spectrum[:, 1], low, high)
+        source = source_rms(frequency, gain, SOURCE_OHMS, run.temp + 273.15, low, high)
+        if source >= total:
+            raise BenchError(f"source noise {source:.4g} V is not below the total {total:.4g} V")
+        own = math.sqrt(total ** 2 - source ** 2)
 
     return {"dr_db": 20 * math.log10(level / math.sqrt(2) / own), "noise_uv": own * 1e6,
             "source_noise_uv": source * 1e6, "vout_thd1_mv": level * 1e3, "f0_mhz": f0 / 1e6,

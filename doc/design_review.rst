@@ -98,14 +98,21 @@ own.
        ΔVBE loop adds 3.7 % to I3 at 27 C and 4.8 % at -40 C, and trim removes
        only the first.
      - serious
-     - The Q-path ΔVBE loop is closed by npn13G2 matching rather than a MOS
-       amplifier, so no MOS offset enters I3.
-     - Not built yet: fixed-seed held-Q rows are listed in the pending list.
+     - The Q-path ΔVBE loop of kq_bias is closed by npn13G2 matching, with no
+       MOS amplifier in it. Simulated: a 2 mV offset in its pmos mirror moves
+       IB3 by -0.61, -0.52 and -0.46 % at -40, 27 and 85 C, and a 2 mV offset
+       between its npn bases by 4.7, 3.6 and 3.0 %, which leaves +1.1 % and
+       -0.6 % after a trim at 27 C.
+     - q_held_2m_mc and q_held_20m_mc, rows of the project's own: five
+       fixed-seed samples, each trimmed at 27 C and 3.3 V, then measured at
+       -40 and 85 C and 3.0 and 3.6 V.
    * - S2
      - No bench can see instability in the common-mode loop of node 2, and
        the step bench of the bias loops is missing.
      - serious
-     - Node 2 carries part of C1 as capacitance to ground, which gives its
+     - Node 2 carries a third of C1 as capacitance to ground, which gives its
        common-mode loop a dominant pole.
-     - Not built yet: the common-mode step bench of node 2 is listed in the
-       pending list. The bias loops have their step bench.
+     - cm2_overshoot, a row of the project's own: a common-mode current step
+       into node 2 on both ranges at every corner (schematic until the core is
+       drawn). The bias loops are stepped by bias_step, with rows on their
+       overshoot and settling.

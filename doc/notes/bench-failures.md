@@ -1,0 +1,13 @@
+# Benches: failures met and their fixes
+
+## Temperature lost on reset
+
+In the interactive benches a trim at 27 C is followed by measurements at the run's own temperature, with alterparam and reset between them. reset reloads the deck and brings back its .temp, so a temperature set before it was silently lost and the trim could run at the corner's temperature. The temperature is now set with `option temp` after every reset.
+
+## Fallback operating point
+
+When gmin and source stepping both fail, ngspice falls back to a transient operating point. On the 2 MHz range that fallback gave AC results that changed with the integration method (Q 9.59 with gear, 10.93 with trap) and disagreed with a transient of the same circuit. The session now treats the fallback as a failure rather than reporting a Q.
+
+## A vector lost between plots
+
+The common-mode step bench measures both ranges in one deck. The overshoot of the first range was a vector of the first transient's plot, and after the second transient the comparison of the two read "vector not available". The comparison now names the first plot explicitly (tran1).
