@@ -44,13 +44,14 @@ def measure(run, range_name):
         level = level_at(points, THD_TARGET)
 
         # noise last, since the deck saves only the outputs and noise needs save all
-        bench.set_point(trim.code, run.vdd, run.temp)
-        noise_path, gain_path = bench._data_file("noise"), bench._data_file("gain")
-        session.run("destroy all", "save all",
-                    f"noise v(outp,outn) vinp0 dec {NOISE_POINTS_PER_DECADE} {low:.6g} {high:.6g}",
-                    "setplot noise1", f"wrdata {noise_path} onoise_spectrum")
-        session.run("destroy all", f"ac dec {NOISE_POINTS_PER_DECADE} {low:.6g} {high:.6g}",
-                    f"wrdata {gain_path} v(outp)-v(outn)")
+        noise_path, gain_path = bench.data_file("noise"), bench.data_file("gain")
+        bench.solve(trim.code, run.vdd, run.temp,
+                    ["destroy all", "save all",
+                     f"noise v(outp,outn) vinp0 dec {NOISE_POINTS_PER_DECADE} {low:.6g} {high:.6g}",
+                     "setplot noise1", f"wrdata {noise_path} onoise_spectrum"])
+        bench.solve(trim.code, run.vdd, run.temp,
+                    ["destroy all", f"ac dec {NOISE_POINTS_PER_DECADE} {low:.6g} {high:.6g}",
+                     f"wrdata {gain_path} v(outp)-v(outn)"])
         spectrum = read_wrdata(noise_path, 2)
         frequency, gain = read_ac(gain_path)
         total = integrated_rms(spectrum[:, 0], spectrum[:, 1], low, high)

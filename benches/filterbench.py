@@ -37,6 +37,10 @@ OPERATING_POINT_LADDER = (
     ("option rshunt=1e12 gmin=1e-11",),
     ("option rshunt=1e10 gmin=1e-12",),
 )
+# The last resort is the start-up itself: a supply ramp in a transient from zero, whose end
+# is given to a fresh load of the same deck (same seed, so the same sample) as nodesets.
+RAMP = "20u"
+RAMP_RUN = ("50n", "40u", "39.95u")
 OPERATING_POINT_FAILURE = re.compile(r"operating point|timestep too small|gmin stepping|source stepping",
                                      re.IGNORECASE)
 
@@ -118,7 +122,8 @@ def write_deck(run, stimulus, range_name, saves=(), input_drop=INPUT_DROP):
         *drop_parameter,
         " ".join([".save v(outp) v(outn)", *saves]),
         "",
-        "vcc vcc 0 dc {vdd}",
+        "vcc vcc 0 dc {vdd} pwl(0 {vdd*ramp0} " + RAMP + " {vdd})",
+        ".param ramp0=1",
         "",
         "* input from the driving stage",
         common_mode,
@@ -161,14 +166,16 @@ class Filterbench:
         self.range_name = range_name
         self.level, self.nominal = RANGES[range_name]
 
-    def _data_file(self, kind):
+    def data_file(self, kind):
         self.count += 1
         path = self.run.folder / f"{kind}_{self.range_name}_{self.count:03d}.txt"
         if path.exists():
             path.unlink()
         return path
 
-    def set_point(self, code, vdd, temp, **parameters):
+    def solve(self, code, vdd, temp, commands, **parameters):
+        """Run the analysis commands at a point. Each analysis solves its own operating point,
+        so the fallbacks wrap the analysis itself."""
         if not 0 <= code <= 63:
             raise BenchError(f"trim code {code} outside 0 to 63")
         values = {"vdd": vdd, "rng": self.level, **parameters}
@@ -176,31 +183,49 @@ class Filterbench:
         # reset restores the deck's own .temp, so the temperature is set after it
         point = [*(f"alterparam {name}={value:.9g}" for name, value in values.items()),
                  "reset", f"option temp={temp:.9g}"]
-        for rung, options in enumerate(OPERATING_POINT_LADDER):
+        for options in OPERATING_POINT_LADDER:
             try:
-                self.session.run(*point, *options, "op")
-                return
+                return self.session.run(*point, *options, *commands)
             except SessionError as error:
-                if not OPERATING_POINT_FAILURE.search(str(error)) or rung == len(OPERATING_POINT_LADDER) - 1:
+                if not OPERATING_POINT_FAILURE.search(str(error)):
                     raise
                 log(f"no operating point at code {code}, {temp:g} C, {vdd:g} V with "
                     f"{' '.join(options)}; trying the next set")
+        self._start_from_ramp(point)
+        return self.session.run(*point, *OPERATING_POINT_LADDER[0], *commands)
+
+    def _start_from_ramp(self, point):
+        step, stop, start = RAMP_RUN
+        end = self.run.folder / "ramp_end.txt"
+        if end.exists():
+            end.unlink()
+        self.session.run("alterparam ramp0=0", *point, "save all", "set wr_vecnames", "set wr_singlescale",
+                         f"tran {step} {stop} {start} uic", f"wrdata {end} all", "delete all",
+                         "unset wr_vecnames", "unset wr_singlescale")
+        rows = [line.split() for line in end.read_text().split("\n") if line.strip()] if end.is_file() else []
+        if len(rows) < 2 or len(rows[0]) != len(rows[-1]):
+            raise BenchError(f"{end}: the supply-ramp transient wrote no usable end state")
+        nodesets = self.run.folder / "ramp_nodeset.inc"
+        nodesets.write_text("".join(f".nodeset v({name})={float(value):.9g}\n" for name, value in zip(rows[0], rows[-1])
+                                    if name != "time" and "#" not in name and "(" not in name))
+        deck = self.session.deck.with_name(self.session.deck.stem + "_ramp.cir")
+        deck.write_text(self.session.deck.read_text().replace("\n.end\n", f"\n.include {nodesets}\n.end\n"))
+        log(f"operating point taken from the end of a {RAMP} supply ramp, given as nodesets to {deck.name}")
+        self.session.run(f"source {deck}")
 
     def ac(self, code, vdd, temp):
-        self.set_point(code, vdd, temp)
         low, high = (factor * self.nominal for factor in SWEEP_SPAN)
-        path = self._data_file("ac")
-        self.session.run("destroy all", f"ac dec {SWEEP_POINTS_PER_DECADE} {low:.6g} {high:.6g}",
-                         f"wrdata {path} v(outp)-v(outn)")
+        path = self.data_file("ac")
+        self.solve(code, vdd, temp, ["destroy all", f"ac dec {SWEEP_POINTS_PER_DECADE} {low:.6g} {high:.6g}",
+                                     f"wrdata {path} v(outp)-v(outn)"])
         frequency, response = read_ac(path)
         return resonance(frequency, response, EXPECTED_PEAK_PHASE_DEG)
 
     def tran(self, code, vdd, temp, stop, start, f_highest, **parameters):
-        self.set_point(code, vdd, temp, **parameters)
         step = 1.0 / (TRAN_POINTS_PER_PERIOD * f_highest)
-        path = self._data_file("tran")
-        self.session.run("destroy all", f"tran {step:.6g} {stop:.9g} {start:.9g} {step:.6g}",
-                         f"wrdata {path} v(outp)-v(outn)")
+        path = self.data_file("tran")
+        self.solve(code, vdd, temp, ["destroy all", f"tran {step:.6g} {stop:.9g} {start:.9g} {step:.6g}",
+                                     f"wrdata {path} v(outp)-v(outn)"], **parameters)
         return read_tran(path)
 
     def trim(self, log):

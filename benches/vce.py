@@ -44,11 +44,12 @@ def measure(run):
                     frequency = bench.nominal
                     stop = PERIODS / frequency
                     vectors = [f"v({c})-v({e})" if e != "0" else f"v({c})" for _, c, e in transistors]
-                    bench.set_point(code, run.vdd, run.temp, ain=INPUT_PEAK, fsig=frequency, drop=drop)
-                    path = bench._data_file("vce")
+                    path = bench.data_file("vce")
                     step = 1 / (fb.TRAN_POINTS_PER_PERIOD * frequency)
-                    session.run("destroy all", f"tran {step:.6g} {stop:.9g} 0 {step:.6g}",
-                                f"wrdata {path} " + " ".join(vectors))
+                    bench.solve(code, run.vdd, run.temp,
+                                ["destroy all", f"tran {step:.6g} {stop:.9g} 0 {step:.6g}",
+                                 f"wrdata {path} " + " ".join(vectors)],
+                                ain=INPUT_PEAK, fsig=frequency, drop=drop)
                     data = read_wrdata(path, 2 * len(vectors))
                     where = f"range {range_name}, input at VCC - {drop} V, code {code}"
                     for index, (name, _, _) in enumerate(transistors):

@@ -5,16 +5,19 @@
 
 * q core: I = nf VT ln 8 / R_P, left branch at I/2 into 1 npn, right at I into 16
 xmp1_q x1_q pg_q VCC VCC sg13_hv_pmos w=40u l=5u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; hv_pmos.csv row 929 (27 C, L 5, gm/ID 5.5, 0.33 uA/um): low gm/ID keeps mirror offset small
-xmp1c_q a_q pc_q x1_q VCC sg13_hv_pmos w=40u l=2u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; hv_pmos.csv row 812 (27 C, L 2, gm/ID 7.6): cascode, little headroom
+xmp1c_q at_q pc_q x1_q VCC sg13_hv_pmos w=40u l=2u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; hv_pmos.csv row 812 (27 C, L 2, gm/ID 7.6): cascode, little headroom
 xmn1_q a_q a_q b_q GND sg13_hv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; hv_nmos.csv row 805 (27 C, L 2, gm/ID 10, 0.62 uA/um): npn collector clamp
+* the drop on xrv_q holds the sixteen collectors 0.3 V above their bases. At VCB near zero
+* Newton seldom found the running state of the whole filter when cold.
+xrv_q at_q a_q GND rppd w=1u l=83u ; 22 kohm at 13.6 uA
 xq1_q b_q b_q GND GND npn13G2 Nx=10 selft=0 ; npn13g2_nx10.csv row 63 (27 C, 12.6 uA): RE/re 0.0014, RE moves I by 0.06 %
 xmp2a_q x2_q pg_q VCC VCC sg13_hv_pmos w=40u l=5u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; as xmp1_q, two units for 2:1
 xmp2b_q x2_q pg_q VCC VCC sg13_hv_pmos w=40u l=5u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; as xmp1_q
 xmp2ca_q pg_q pc_q x2_q VCC sg13_hv_pmos w=40u l=2u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; as xmp1c_q
 xmp2cb_q pg_q pc_q x2_q VCC sg13_hv_pmos w=40u l=2u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; as xmp1c_q
 xrb_q pg_q pc_q GND rppd w=1u l=65u ; 17 kohm, 0.45 V cascode bias at 27 uA
-xmn2a_q pc_q a_q d_q GND sg13_hv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; as xmn1_q, two units hold VCB of xq2 near zero
-xmn2b_q pc_q a_q d_q GND sg13_hv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; as xmn1_q
+xmn2a_q pc_q at_q d_q GND sg13_hv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; as xmn1_q, two units hold VCB of xq2 near zero
+xmn2b_q pc_q at_q d_q GND sg13_hv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; as xmn1_q
 
 * q core, N = 8 in current density: sixteen units at I/16 against one at I/2
 xq2_1_q d_q b_q sense_q GND npn13G2 Nx=10 selft=0 ; npn13g2_nx10.csv row 54 (27 C, 1.6 uA): RE/re 0.0002
@@ -74,16 +77,17 @@ xmp4c_q IB1 pc_q x4_q VCC sg13_hv_pmos w=59u l=2u as=20.06p ad=20.06p ps=118.7u 
 
 * f core: I = nf VT ln 8 / R_F, same loop at 5.3 uA
 xmp1_f x1_f pg_f VCC VCC sg13_hv_pmos w=8u l=5u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; hv_pmos.csv row 929 (L 5, gm/ID 5.5), one 2.65 uA unit
-xmp1c_f a_f pc_f x1_f VCC sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; hv_pmos.csv row 812 (L 2, gm/ID 7.6)
+xmp1c_f at_f pc_f x1_f VCC sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; hv_pmos.csv row 812 (L 2, gm/ID 7.6)
 xmn1_f a_f a_f b_f GND sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; hv_nmos.csv row 805 (L 2, gm/ID 10)
+xrv_f at_f a_f GND rppd w=0.5u l=214u ; 113 kohm at 2.65 uA, 0.3 V as xrv_q
 xq1_f b_f b_f GND GND npn13G2 Nx=2 selft=0 ; npn13g2_nx1.csv row 53 (27 C, 1.26 uA a unit): RE/re 0.0014, as the q core
 xmp2a_f x2_f pg_f VCC VCC sg13_hv_pmos w=8u l=5u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as xmp1_f
 xmp2b_f x2_f pg_f VCC VCC sg13_hv_pmos w=8u l=5u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as xmp1_f
 xmp2ca_f pg_f pc_f x2_f VCC sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as xmp1c_f
 xmp2cb_f pg_f pc_f x2_f VCC sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as xmp1c_f
 xrb_f pg_f pc_f GND rppd w=0.5u l=165u ; 85 kohm, 0.45 V cascode bias at 5.3 uA
-xmn2a_f pc_f a_f d_f GND sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xmn1_f
-xmn2b_f pc_f a_f d_f GND sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xmn1_f
+xmn2a_f pc_f at_f d_f GND sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xmn1_f
+xmn2b_f pc_f at_f d_f GND sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xmn1_f
 
 xq2_1_f d_f b_f sense_f GND npn13G2 Nx=2 selft=0 ; as xq1_f, sixteen units
 xq2_2_f d_f b_f sense_f GND npn13G2 Nx=2 selft=0
@@ -103,7 +107,7 @@ xq2_15_f d_f b_f sense_f GND npn13G2 Nx=2 selft=0
 xq2_16_f d_f b_f sense_f GND npn13G2 Nx=2 selft=0
 
 * R_F sets the centre frequency: tune I2 here, by this length alone
-xrf sense_f GND GND rppd w=1u l=40u ; 10.4 kohm, IB2 26.5 uA at tt and 27 C
+xrf sense_f GND GND rppd w=1u l=39u ; 10.2 kohm, IB2 27.2 uA at tt and 27 C, f0 at 0.94 of nominal on the 20 MHz range
 
 * ib2, ten unit cells; cells 2 to 10 follow RANGE
 xmp5_1_f x5_1 pg_f VCC VCC sg13_hv_pmos w=8u l=5u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as xmp1_f, 2.65 uA cell
@@ -131,6 +135,7 @@ xmp5c_10_f IB2 pc_f x5_10 VCC sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u
 xmrp rangeb RANGE VCC VCC sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic inverter
 xmrn rangeb RANGE GND GND sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic inverter
 xmsw pg_sw rangeb pg_f VCC sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate line only, no dc current
+xmswn pg_sw RANGE pg_f GND sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nmos half of the gate line switch
 xmoff pg_sw RANGE VCC VCC sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds cells 2 to 10 off
 
 * start-up, shared: a weak source holds start high, and so both kicks on, until both cores mirror out current
@@ -145,8 +150,8 @@ xmd_f seen_f pg_f VCC VCC sg13_hv_pmos w=4u l=5u as=1.36p ad=1.36p ps=8.68u pd=8
 xmdd_f seen_f seen_f GND GND sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; detector diode
 xmc_q start seen_q clear GND sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 4:1, outruns the stack tenfold
 xmc_f clear seen_f GND GND sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; in series, so both cores must run
-xms_q pg_q start GND GND sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; kick, long to limit the surge
-xms_f pg_f start GND GND sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xms_q
+xms_q pg_q start GND GND sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; strong kick, so a dead core is never a solution
+xms_f pg_f start GND GND sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xms_q
 
 * wire loads
 xwpg_q pg_q GND cparasitic c=40f

@@ -14,4 +14,4 @@ With the kit's default selft=1 the operating point of the whole filter failed at
 
 ## Scattered operating-point failures
 
-Even with selft=0 the operating point failed at about one point in six over temperature, supply, code and range, and a different shunt or gmin only moved the failures. A sweep with ideal sources in place of kq_bias converged at every point, so the bias block is where Newton loses its way (see the bias notes). Until that is mended in the circuit, the benches that drive ngspice interactively try four fixed sets of rshunt and gmin in turn at each point, and a point that none solves fails its row.
+Even with selft=0 the operating point failed at about one point in six over temperature, supply, code and range, and a different shunt or gmin only moved the failures. A sweep with ideal sources in place of kq_bias converged at every point, so the bias block is where Newton loses its way, as the bias notes record. The benches that drive ngspice interactively try four fixed sets of rshunt and gmin in turn at each point, and then take the operating point from a supply-ramp transient given back as nodesets. A point that none of these solves fails its row.

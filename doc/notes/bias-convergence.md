@@ -1,0 +1,34 @@
+# Bias: operating point of the whole filter
+
+The operating point of klobiquad fails at scattered points of the 36-point sweep (-40, 27 and 85 C, 3.0, 3.3 and 3.6 V, trim code 0 and 63, RANGE low and high) when kq_bias is in place. Every run uses ngspice's default sequence (first Newton iteration, dynamic and true gmin stepping, source stepping, transient operating point) with reltol=1e-4 and method=gear. A failed run ends with NaN at every node.
+
+## Cause as far as it is known
+
+The first Newton iteration starts from zero volts at every node and fails at every point, even for kq_bias alone at 27 C. At the failing points it leaves NaN in the solution, and the later methods start from that vector and fail too. Skipping the first iteration (`.option noopiter`) made 3 of 4 failing tt points converge by dynamic gmin stepping. The PSP model of sg13_hv_nmos and sg13_hv_pmos has no voltage limiting and returns NaN near 1e5 V, and the npn13G2 model cannot be solved once one terminal is about 100 V from another, so a single large Newton step at a node with little conductance is enough.
+
+The failures belong to kq_bias itself and not to the currents it delivers. With the core fed by ideal current sources and kq_bias driving dummy diode loads, the filter still failed at 2 of 3 failing points tried.
+
+Within kq_bias the q core is the hard part. A bare q core with an ideal 2 uA kick failed dynamic gmin stepping at -40 C at 8 of 9 combinations of supply (3.0 to 3.6 V) and gmin factor (10, 2, 1.3). It passed all 9 with a 20 uA kick, with the collector clamp xmn2 shorted out, or with the sixteen collectors held 0.5 V above their bases. The clamp holds the collectors at VCB near zero, which puts the npn13G2 at the edge of saturation. Its collector node d_q also has almost no conductance while xmn2 is off, which is the likely trouble but was not measured.
+
+## Changes tried
+
+Counts are failing points out of 36 in the filter sweep. Rows marked ideal used ideal resistors or sources, only to test the idea before sizing kit devices.
+
+| kq_bias | tt | tt, mismatch | ss, wcs | ff, bcs |
+|---|---|---|---|---|
+| as drawn | 6 | 9 | 10 | 6 |
+| start-up nodes defined by resistors (ideal), kick 1u/10u | 4 | not run | not run | not run |
+| as above, kick 4u/4u | 4 | not run | not run | not run |
+| 0.25 V source degeneration in every mirror pmos (ideal) | 7 | not run | not run | not run |
+| cascode bias from a 0.45 V source instead of xrb (ideal) | 12 | not run | not run | not run |
+| pmos range switch made a transmission gate | 4 | not run | not run | not run |
+| 0.3 V VCB margin on the sixteen collectors (ideal 22 and 113 kohm level shift) | 2 | not run | not run | not run |
+| VCB margin, kick 2u/2u | 1 | not run | not run | not run |
+| VCB margin, kick 4u/1u | 0 | 6 | 1 | 1 |
+| VCB margin, kick 4u/1u, transmission gate | not run | 4 | not run | not run |
+
+A collector margin together with a strong kick cuts the failures from 31 to 8 of 144 points. It does not remove them on its own. A resistor-defined start-up with the 4u/4u kick made kq_bias alone converge at all 54 points (tt, ss and ff, outputs into diode loads) but did not help the filter.
+
+## What was taken
+
+The collector margin (xrv_q, 22 kohm of rppd, and xrv_f, 113 kohm) and the strong 4u/1u kick were drawn with kit resistors, and the range switch was made a transmission gate. With that, the whole filter still found no operating point at ss, 3.0 V and -40 C, although the start-up bench, which ramps the supply in a transient, settles there to within 1 % of the hand values. The interactive benches therefore take the operating point from the start-up itself when the sets of rshunt and gmin all fail. They run the supply ramp as a transient from zero, give its end state as nodesets to a fresh load of the same deck (the same seed, so the same mismatch sample, which was checked), and solve the operating point from there. The Newton failure is still a property of the circuit and stays on the list of open items.
