@@ -1,6 +1,6 @@
 import argparse
 
-from filterbench import (RANGES, TRIM_TEMP, TRIM_VDD, BenchError, Filterbench, log, main,
+from filterbench import (RANGES, TRIM_TEMP, TRIM_VDD, Filterbench, log, main,
                          open_session, write_deck)
 
 
@@ -8,14 +8,7 @@ def measure(run, range_name):
     deck = write_deck(run, "none", range_name)
     with open_session(run, deck) as session:
         bench = Filterbench(session, run, range_name)
-        trim = bench.trim(log)
-
-        held = bench.ac(trim.code, run.vdd, run.temp)
-        log(f"held code {trim.code} at {run.temp} C, {run.vdd} V: f0 {held.f0 / 1e6:.5g} MHz, "
-            f"Q {held.q:.5g}, phase {held.phase_deg:.1f} deg")
-        if held.inverted:
-            raise BenchError(f"code {trim.code} at {run.temp} C and {run.vdd} V: peak inverted, "
-                             "the loop gain is above 1 and the filter oscillates")
+        trim, held = bench.trim_and_hold(log)
 
     return {"f0_mhz": held.f0 / 1e6, "q": held.q, "q_trim": trim.q, "trim_code": trim.code}
 

@@ -228,6 +228,17 @@ class Filterbench:
                                      f"wrdata {path} v(outp)-v(outn)"], **parameters)
         return read_tran(path)
 
+    def trim_and_hold(self, log):
+        """The trimmed code, and the small-signal resonance with it held at the run's own point."""
+        trim = self.trim(log)
+        held = self.ac(trim.code, self.run.vdd, self.run.temp)
+        log(f"held code {trim.code} at {self.run.temp:g} C, {self.run.vdd:g} V: f0 {held.f0 / 1e6:.5g} MHz, "
+            f"Q {held.q:.5g}, phase {held.phase_deg:.1f} deg")
+        if held.inverted:
+            raise BenchError(f"code {trim.code} at {self.run.temp:g} C and {self.run.vdd:g} V: peak inverted, "
+                             "the loop gain is above 1 and the filter oscillates")
+        return trim, held
+
     def trim(self, log):
         def evaluate(code):
             result = self.ac(code, TRIM_VDD, TRIM_TEMP)

@@ -27,11 +27,7 @@ def measure(run, range_name):
     deck = write_deck(run, "tone", range_name)
     with open_session(run, deck) as session:
         bench = Filterbench(session, run, range_name)
-        trim = bench.trim(log)
-        small = bench.ac(trim.code, run.vdd, run.temp)
-        if small.inverted:
-            raise BenchError(f"code {trim.code}: peak inverted at {run.temp} C and {run.vdd} V, "
-                             "the filter oscillates")
+        trim, small = bench.trim_and_hold(log)
         f0 = small.f0
 
         settle = whole_periods(settle_time(f0), f0)

@@ -28,7 +28,7 @@ own.
        loop device.
      - q_trim_20m, q_held_2m and q_held_20m at every corner.
    * - R2
-     - Dynamic range does not close with plain pairs: about 37.7 dB at 27 C
+     - Dynamic range does not close with plain pairs: about 37.8 dB at 27 C
        and 36.6 dB at -40 C, with the gain stage noise alone taking slow_cold
        to 39.8 dB.
      - serious
@@ -36,7 +36,8 @@ own.
        every pair's nonlinearity in the model. The first cut keeps plain pairs
        (see the datasheet) and measures the dynamic range from the schematic.
      - dr_2m and dr_20m on the model (pending until the model exists). The
-       schematic estimate at tt is made by ``make dr``.
+       schematic estimate at tt by ``make dr`` gives 41.5 dB on the 2 MHz range
+       and 37.8 dB on the 20 MHz range, with 1 % THD at about 22 mV peak.
    * - R3
      - A load of 10 kohm per side returned to ground draws 0.24 mA per side
        and takes the power from 5.0 to 6.6 mW.
@@ -92,7 +93,8 @@ own.
      - The CPU table left out extraction and fault reruns.
      - minor
      - Faults are aimed at the short dac bench.
-     - CI time recorded in the README at each landing.
+     - The README records the time of the whole sign-off run (9.4 minutes on
+       7 cores for the schematic).
    * - S1
      - Held Q is never checked under mismatch. A 2 mV offset in the rsil
        ΔVBE loop adds 3.7 % to I3 at 27 C and 4.8 % at -40 C, and trim removes

@@ -3,6 +3,7 @@ import math
 import numpy as np
 
 from measure.ac import MeasureError
+from measure.spectrum import check_transient
 
 ENVELOPE_Q = 13.0
 EARLY_DELAY_CYCLES = 2
@@ -32,14 +33,7 @@ def _window(time, value, start, stop):
 
 
 def envelope_ratio(time, value, t_step, f0):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.size < 4:
-        raise MeasureError("transient needs matching time and value arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("transient holds non-finite values")
-    if not np.all(np.diff(time) > 0):
-        raise MeasureError("transient time does not rise strictly")
+    time, value = check_transient(time, value)
     if not f0 > 0:
         raise MeasureError(f"centre frequency {f0} is not positive")
 

@@ -8,7 +8,7 @@ from measure.ac import MeasureError
 POINTS_PER_PERIOD = 64
 
 
-def _check(time, value):
+def check_transient(time, value):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.shape != value.shape or time.size < 4:
@@ -23,7 +23,7 @@ def _check(time, value):
 def window(time, value, base_frequency, periods, highest_frequency=None):
     """The last `periods` whole periods of base_frequency before the record ends,
     resampled uniformly at POINTS_PER_PERIOD points a period of highest_frequency."""
-    time, value = _check(time, value)
+    time, value = check_transient(time, value)
     if not (base_frequency > 0 and periods >= 1):
         raise MeasureError("window needs a positive frequency and at least one period")
     highest = highest_frequency or base_frequency
