@@ -1,12 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the
-specification and the plan. A second review of the plan found two more cases
-(S1 and S2). Each finding is listed with the fix taken into the design and the
-sign-off row, test or run that covers it. Rows named here are rows of the
-specification in the sign-off configuration unless marked as the project's
-own.
+The plan was reviewed before design against the specification, and a second
+review of the plan found two more cases (S1 and S2). Each finding is listed
+with the fix taken into the design and the sign-off row, test or run that
+covers it. Rows named here are rows of the specification in the sign-off
+configuration unless marked as the project's own.
 
 .. list-table::
    :header-rows: 1

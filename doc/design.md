@@ -16,6 +16,8 @@ Every loop transistor is made of repeated Nx = 10 instances with pairs and diode
 
 ## Operating points
 
+The values were read from an operating point of the schematic at tt, made while the core was designed with ideal PTAT current sources in place of kq_bias and kq_dac. That run was not repeated with the final bias.
+
 | Node | tt, 3.3 V, 27 C | Note |
 |---|---|---|
 | C, D | VCC - 0.05 V | I3 RC |

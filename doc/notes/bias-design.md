@@ -4,11 +4,11 @@ kq_bias holds two delta-VBE cores that share one start-up circuit. The q core se
 
 I = nf VT ln 8 / R,
 
-where the factor 8 is a ratio of current densities in npn13G2 devices of equal size. In the q core, R_P is 26 series units of rsil w=1u l=10u (2018 ohm at tt and 27 C), the unit of the gain stage's load, so that A_G = I3 RC/VT is a resistor ratio. In the f core, R_F is one rppd w=1u l=40u, so that the biquad's gm follows ln 8/R_F and the centre frequency depends on rppd and cmim only. I2 is tuned by the length of xrf alone.
+where the factor 8 is a ratio of current densities in npn13G2 devices of equal size. In the q core, R_P is 26 series units of rsil w=1u l=10u (2018 ohm at tt and 27 C), the unit of the gain stage's load, so that A_G = I3 RC/VT is a resistor ratio. In the f core, R_F is one rppd w=1u l=39u, so that the biquad's gm follows ln 8/R_F and the centre frequency depends on rppd and cmim only. I2 is tuned by the length of xrf alone.
 
 ## Circuit
 
-Both cores have the same loop. The left branch carries I/2 into one npn13G2 (diode-connected under an sg13_hv_nmos diode), and the right branch carries I into sixteen npn13G2 whose common emitter drives R. The two nmos devices hold the sixteen collectors at the diode's base voltage, so VCB is near zero and every npn13G2 sees at most one VBE between collector and emitter. An sg13_hv_pmos mirror of two units against one, cascoded, forces the 2:1 branch currents. The cascode gates come from an rppd resistor in the diode branch (0.45 V at the branch current), which gives the mirror devices about 0.45 V of VSD and keeps their VDS equal to that of every output.
+Both cores have the same loop. The left branch carries I/2 into one npn13G2 (diode-connected under an sg13_hv_nmos diode), and the right branch carries I into sixteen npn13G2 whose common emitter drives R. The two nmos devices hold the sixteen collectors 0.3 V above their bases, by the drop on an rppd resistor in the diode branch (xrv_q, xrv_f), so every npn13G2 sees at most one VBE and 0.3 V between collector and emitter. An sg13_hv_pmos mirror of two units against one, cascoded, forces the 2:1 branch currents. The cascode gates come from an rppd resistor in the diode branch (0.45 V at the branch current), which gives the mirror devices about 0.45 V of VSD and keeps their VDS equal to that of every output.
 
 The q core's npn13G2 are Nx=10, and those of the f core Nx=2. RE/re is 0.0014 in the left device and 0.0002 in the others, so RE shifts I by about 0.06 %. The pmos mirror devices are long (L 5 um) and run at gm/ID 5.5, so a mirror offset enters I divided by ln 8 and multiplied by that low gm/ID, with little change over temperature.
 
@@ -16,7 +16,7 @@ Every output is a cascoded sg13_hv_pmos pair on the core's own mirror and cascod
 
 ## Start-up
 
-A stack of four long sg13_hv_pmos (about 0.2 uA) pulls the node start up, helped during a fast ramp by a 0.22 pF cap_cmim from VCC. While start is high, an sg13_hv_nmos on each core pulls the mirror line down and forces current into both loops. A small pmos copy of each mirror (0.7 uA from the q core, 1.3 uA from the f core) feeds an nmos diode, and the two 4:1 copies of these diodes are in series between start and GND. start therefore falls only once both cores run, and the kicks are then off (start sits at about 10 mV). After start-up the circuit draws about 2.2 uA by its sizes (detectors and stack), which was not measured on its own.
+A stack of four long sg13_hv_pmos (about 0.2 uA) pulls the node start up, helped during a fast ramp by a 0.22 pF cap_cmim from VCC. While start is high, an sg13_hv_nmos on each core (w 4 um, l 1 um) pulls the mirror line down and forces current into both loops. A small pmos copy of each mirror (0.7 uA from the q core, 1.3 uA from the f core) feeds an nmos diode, and the two 4:1 copies of these diodes are in series between start and GND. start therefore falls only once both cores run, and the kicks are then off (start sits at about 10 mV). After start-up the circuit draws about 2.2 uA by its sizes (detectors and stack), which was not measured on its own.
 
 ## Ports
 
@@ -32,7 +32,7 @@ The start-up bench reads the cores through two nets: xbias.sense_q (the voltage 
 
 ## Performance
 
-The figures are from the schematic with the outputs into diode-connected sg13_hv_nmos (w=4u l=1u), with the supply ramped from 0 to 3.0 V, held, then taken to 3.6 V. Supply current includes the three outputs, RANGE high.
+The figures in this section and the next were measured before the 0.3 V collector margin, the stronger kick and the 2.5 % shorter R_F were added, and were not repeated on the block alone since. The sign-off benches startup, bias_step, dac and vce pass with the block as it is now. The figures are from the schematic with the outputs into diode-connected sg13_hv_nmos (w=4u l=1u), with the supply ramped from 0 to 3.0 V, held, then taken to 3.6 V. Supply current includes the three outputs, RANGE high.
 
 | Quantity | tt, 27 C | slow_cold | fast_hot |
 |---|---|---|---|
@@ -65,4 +65,4 @@ No mismatch run of kq_bias has been made.
 
 ## Operating point
 
-An ngspice operating point of kq_bias alone failed to converge at 2 of 32 points (slow_cold at 3.0 V and -40 C, fast_hot models at 3.0 V and -20 C), and the operating point of the whole filter failed at 3.0 V and -40 C (tt and slow_cold), with the project's options reltol=1e-4 and method=gear. With rshunt=1e12 added, all 32 points and the filter's failing points converge, with both cores running. Benches that start from a supply ramp are not affected.
+The operating point is treated in the note on convergence. As first drawn, an ngspice operating point of kq_bias alone failed to converge at 2 of 32 points (slow_cold at 3.0 V and -40 C, fast_hot models at 3.0 V and -20 C), and the operating point of the whole filter failed at 3.0 V and -40 C (tt and slow_cold), with the project's options reltol=1e-4 and method=gear. With rshunt=1e12 added, all 32 points and the filter's failing points converge, with both cores running. Benches that start from a supply ramp are not affected.
