@@ -1,7 +1,6 @@
-import argparse
 
-from filterbench import (RANGES, TRIM_TEMP, TRIM_VDD, Filterbench, log, main,
-                         open_session, write_deck)
+from filterbench import (TRIM_TEMP, TRIM_VDD, Filterbench, log, main_for_range, open_session,
+                         write_deck)
 
 
 def measure(run, range_name):
@@ -14,9 +13,6 @@ def measure(run, range_name):
 
 
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser(
-        description=f"trim at {TRIM_TEMP} C and {TRIM_VDD} V, then centre frequency and Q "
-                    "with the code held at the run's temperature and supply")
-    parser.add_argument("--range", required=True, choices=sorted(RANGES))
-    arguments = parser.parse_args()
-    main(lambda run: measure(run, arguments.range))
+    main_for_range(f"trim at {TRIM_TEMP} C and {TRIM_VDD} V, then centre frequency and Q "
+                    "with the code held at the run's temperature and supply",
+                   measure)

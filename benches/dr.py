@@ -1,7 +1,6 @@
-import argparse
 import math
 
-from filterbench import (RANGES, BenchError, Filterbench, log, main, open_session, settle_time,
+from filterbench import (BenchError, Filterbench, log, main_for_range, open_session, settle_time,
                          whole_periods, write_deck)
 from measure.ac import read_ac, read_wrdata
 from measure.noise import integrated_rms, level_at, source_rms, thd
@@ -63,9 +62,6 @@ def measure(run, range_name):
 
 
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser(
-        description="dynamic range from the transistors: output noise over 0.1 to 10 f0 against "
-                    "the output level of 1 % THD at f0")
-    parser.add_argument("--range", required=True, choices=sorted(RANGES))
-    arguments = parser.parse_args()
-    main(lambda run: measure(run, arguments.range))
+    main_for_range("dynamic range from the transistors: output noise over 0.1 to 10 f0 against "
+                    "the output level of 1 % THD at f0",
+                   measure)

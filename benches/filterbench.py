@@ -1,6 +1,7 @@
+import argparse
 import math
-import re
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -209,7 +210,10 @@ class Filterbench:
         nodesets.write_text("".join(f".nodeset v({name})={float(value):.9g}\n" for name, value in zip(rows[0], rows[-1])
                                     if name != "time" and "#" not in name and "(" not in name))
         deck = self.session.deck.with_name(self.session.deck.stem + "_ramp.cir")
-        deck.write_text(self.session.deck.read_text().replace("\n.end\n", f"\n.include {nodesets}\n.end\n"))
+        text = self.session.deck.read_text()
+        if "\n.end\n" not in text:
+            raise BenchError(f"{self.session.deck}: no .end line to put the nodesets before")
+        deck.write_text(text.replace("\n.end\n", f"\n.include {nodesets}\n.end\n"))
         log(f"operating point taken from the end of a {RAMP} supply ramp, given as nodesets to {deck.name}")
         self.session.run(f"source {deck}")
 
@@ -281,6 +285,14 @@ def main(body):
     except (BenchError, MeasureError, SessionError, TrimError) as error:
         log(f"error: {error}")
         sys.exit(1)
+
+
+def main_for_range(description, measure):
+    """Command line of a bench that takes --range, then main."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--range", required=True, choices=sorted(RANGES))
+    arguments = parser.parse_args()
+    main(lambda run: measure(run, arguments.range))
 
 
 def open_session(run, deck):

@@ -1,7 +1,6 @@
-import argparse
 import math
 
-from filterbench import (RANGES, BenchError, Filterbench, log, main, open_session, settle_time,
+from filterbench import (BenchError, Filterbench, log, main_for_range, open_session, settle_time,
                          whole_periods, write_deck)
 from measure.spectrum import hd3_dbc
 
@@ -60,8 +59,5 @@ def measure(run, range_name):
 
 
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser(
-        description="trim, then HD3 at f0 with the input set for 20 mV peak differential output")
-    parser.add_argument("--range", required=True, choices=sorted(RANGES))
-    arguments = parser.parse_args()
-    main(lambda run: measure(run, arguments.range))
+    main_for_range("trim, then HD3 at f0 with the input set for 20 mV peak differential output",
+                   measure)

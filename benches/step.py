@@ -1,7 +1,5 @@
-import argparse
 
-from filterbench import (RANGES, Filterbench, log, main, open_session, whole_periods,
-                         write_deck)
+from filterbench import (Filterbench, log, main_for_range, open_session, whole_periods, write_deck)
 from measure.envelope import envelope_ratio, windows
 
 STEP_VOLTS = 0.5e-3
@@ -34,8 +32,5 @@ def measure(run, range_name):
 
 
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser(
-        description="trim, then the step response envelope of the trimmed code and the two above it")
-    parser.add_argument("--range", required=True, choices=sorted(RANGES))
-    arguments = parser.parse_args()
-    main(lambda run: measure(run, arguments.range))
+    main_for_range("trim, then the step response envelope of the trimmed code and the two above it",
+                   measure)

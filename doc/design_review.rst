@@ -100,7 +100,8 @@ configuration unless marked as the project's own.
        only the first.
      - serious
      - The Q-path ΔVBE loop of kq_bias is closed by npn13G2 matching, with no
-       MOS amplifier in it. Simulated: a 2 mV offset in its pmos mirror moves
+       MOS amplifier in it. Simulated on the schematic of kq_bias as first
+       drawn (the bias design note gives the runs): a 2 mV offset in its pmos mirror moves
        IB3 by -0.61, -0.52 and -0.46 % at -40, 27 and 85 C, and a 2 mV offset
        between its npn bases by 4.7, 3.6 and 3.0 %, which leaves +1.1 % and
        -0.6 % after a trim at 27 C.

@@ -6,15 +6,13 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.ac import MeasureError
+
 CODES = 64
 DATA_NAME = "dac_codes.txt"
 
 # the tail needs some 190 uA, so less than this means a dead reference
 MIN_CURRENT = 1e-6
-
-
-class MeasureError(Exception):
-    pass
 
 
 def read_codes(path):

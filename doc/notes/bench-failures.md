@@ -6,8 +6,16 @@ In the interactive benches a trim at 27 C is followed by measurements at the run
 
 ## Fallback operating point
 
-When gmin and source stepping both fail, ngspice falls back to a transient operating point. On the 2 MHz range that fallback gave AC results that changed with the integration method (Q 9.59 with gear, 10.93 with trap) and disagreed with a transient of the same circuit. The session now treats the fallback as a failure rather than reporting a Q.
+When gmin and source stepping both fail, ngspice falls back to a transient operating point. On the 2 MHz range of the schematic at tt that fallback gave AC results that changed with the integration method (Q 9.59 with gear, 10.93 with trap) and disagreed with a transient of the same circuit. The session now treats the fallback as a failure rather than reporting a Q.
 
 ## A vector lost between plots
 
 The common-mode step bench measures both ranges in one deck. The overshoot of the first range was a vector of the first transient's plot, and after the second transient the comparison of the two read "vector not available". The comparison now names the first plot explicitly (tran1).
+
+## Noise with a restricted save list
+
+The dynamic-range bench first ran .noise in a deck that saves only the outputs, and ngspice answered "no data saved for Noise analysis". The bench now runs its transients first and issues `save all` just before the noise analysis, so the transients keep their short save list.
+
+## Integration band against the written sweep
+
+The noise sweep's limits are written with six significant digits, and the integration band was taken from the unrounded values, so the band fell a few parts per million outside the sweep and the integration refused it. The band is now rounded exactly as the command is written.

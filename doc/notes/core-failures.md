@@ -2,15 +2,15 @@
 
 ## Range-to-range mirror ratio
 
-The first tail sinks used sg13_hv_nmos at L = 2 um. The reference diode sits at its gate voltage while the tails sit 1 V higher, and in weak inversion at 2.65 uA the mirror gave 8.58 against 8.22 at 26.5 uA. Together with the parasitic loss at 20 MHz this put the two ranges 6.7 % apart in f0 per unit of IB2, which left no room for the rppd and cmim spread on both ranges at once. The I2 group (reference, three tails and the common-mode tail) was lengthened to L = 4 um at the same density, which brought the ratio difference to 2 %.
+The first tail sinks used sg13_hv_nmos at L = 2 um. The figures here come from operating points of the core's schematic at tt with ideal bias currents. The reference diode sits at its gate voltage while the tails sit 1 V higher, and in weak inversion at 2.65 uA the mirror gave 8.58 against 8.22 at 26.5 uA. Together with the parasitic loss at 20 MHz this put the two ranges 6.7 % apart in f0 per unit of IB2, which left no room for the rppd and cmim spread on both ranges at once. The I2 group (reference, three tails and the common-mode tail) was lengthened to L = 4 um at the same density, which brought the ratio difference to 2 %.
 
 ## Held Q drift with ideal bias sources
 
-In the first scratch runs the bias and DAC were ideal PTAT sources. With the code held, Q went from 10.1 at 27 C to 12.5 at -40 C and 8.8 at 85 C. The gain stage's gm VT/IC read 0.986, 0.975 and 0.966 at -40, 27 and 85 C, so the model's emission coefficient moves with temperature and an ideal VT/R source does not follow it. With the rsil ΔVBE core of kq_bias, whose ΔVBE carries the same coefficient, the held Q at tt stays between 8.9 and 10.5.
+In the first AC runs of the core's schematic at tt, outside the sign-off benches, the bias and DAC were ideal PTAT sources. With the code held, Q went from 10.1 at 27 C to 12.5 at -40 C and 8.8 at 85 C. The gain stage's gm VT/IC read 0.986, 0.975 and 0.966 at -40, 27 and 85 C, so the model's emission coefficient moves with temperature and an ideal VT/R source does not follow it. With the rsil ΔVBE core of kq_bias, whose ΔVBE carries the same coefficient, the held Q at tt stays between 8.9 and 10.5.
 
 ## Self-heating network and the operating point
 
-With the kit's default selft=1 the operating point of the whole filter failed at many cold points, with "The temperature limiting function received NaN" in the log, and where it converged the 2 MHz AC gain at code 63 was 45 against 19 with selft=0. A lone npn13G2 at 5 uA gives the same gm either way within 0.1 %, and the model's own thermal resistance (about 1.4 kK/W at Nx = 10) gives a rise of a few mK at the currents used here. Every npn13G2 of the project was given selft=0.
+With the kit's default selft=1 the operating point of the whole filter failed at many cold points, with "The temperature limiting function received NaN" in the log, and where it converged the 2 MHz AC gain of the schematic at tt and code 63 was 45 against 19 with selft=0. A lone npn13G2 at 5 uA gives the same gm either way within 0.1 %, and the model's own thermal resistance (about 1.4 kK/W at Nx = 10) gives a rise of a few mK at the currents used here. Every npn13G2 of the project was given selft=0.
 
 ## Scattered operating-point failures
 
