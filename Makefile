@@ -1,7 +1,9 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/klobiquad.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tables test signoff check demo dr plots clean
+.PHONY: all deps tables test rules extract signoff check demo dr crossings plots layout clean
 
 all: tables
 
@@ -14,22 +16,36 @@ tables:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/kq_core.gds kq_core
 
-check: deps tables test signoff
+extract: layout
+	signoff extract layout/extract.toml kq_core --out build/signoff/extract --to build/magic
+	$(PYTHON) layout/selft.py build/magic/kq_core.spice build/extracted/kq_core.spice
+
+signoff: extract
+	set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+check: deps tables layout test rules extract signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-demo: deps
+demo: deps extract
 	signoff sim $(CONFIG) func --corner tt
 
-dr: deps
-	signoff sim $(CONFIG) dr_est_2m --corner tt
-	signoff sim $(CONFIG) dr_est_20m --corner tt
+dr: deps extract
+	signoff sim $(CONFIG) dr_est_2m dr_est_20m --corner tt,slow_cold,fast_hot
+
+CROSSINGS := ss_bcs_hot,ff_wcs_cold,ff_bcs_hot_low,ss_wcs_hot,ff_bcs_cold
+
+crossings: deps extract
+	signoff sim benches/crossings.toml ac_20m ac_2m startup dac --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 plots:
 	$(PYTHON) doc/plots.py
+
+layout:
+	$(PYTHON_EXE) layout/kq_core.py
 
 clean:
 	rm -rf build spec

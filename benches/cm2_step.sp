@@ -2,17 +2,19 @@
 .include ../cells/klobiquad.spice
 .param vdd=3.3 rng=1 istep=5u
 
-vcc vcc 0 {vdd}
+* The run starts from a 10 us supply ramp and the step comes at 30 us, since Newton finds no
+* operating point of the whole filter at ss, 3.0 V and -40 C.
+vcc vcc 0 pwl(0 0 10u {vdd})
 xdut vcc 0 inp inn outp outn range q0 q1 q2 q3 q4 q5 klobiquad
 
 * quiet input at mid window, trim code 32
-vcm cm 0 {vdd-0.95}
+bcm cm 0 v = max(v(vcc) - 0.95, 0)
 rsp cm inp 1k
 rsn cm inn 1k
-vrange rangeg 0 {rng*vdd}
+brange rangeg 0 v = {rng} * v(vcc)
 rrange rangeg range 1k
 vlow low 0 0
-vhigh high 0 {vdd}
+bhigh high 0 v = v(vcc)
 rq0 low q0 1k
 rq1 low q1 1k
 rq2 low q2 1k
@@ -25,26 +27,26 @@ clp outp 0 1p
 cln outn 0 1p
 
 * equal currents drawn from both sides of node 2, about 5 % of its load current
-istepp xdut.xcore.n2p 0 pwl(0 0 1u 0 1.002u {istep})
-istepn xdut.xcore.n2n 0 pwl(0 0 1u 0 1.002u {istep})
+istepp xdut.xcore.n2p 0 pwl(0 0 30u 0 30.002u {istep})
+istepn xdut.xcore.n2n 0 pwl(0 0 30u 0 30.002u {istep})
 
 .control
-tran 1n 4u
+tran 1n 34u 0 20n
 let common = (v(xdut.xcore.n2p)+v(xdut.xcore.n2n))/2
-meas tran before_20m avg common from=0.5u to=1u
-meas tran lowest_20m min common from=1u to=4u
-meas tran after_20m avg common from=3.5u to=4u
+meas tran before_20m avg common from=29.5u to=30u
+meas tran lowest_20m min common from=30u to=34u
+meas tran after_20m avg common from=33.5u to=34u
 let overshoot_20m_pct = 100*(after_20m-lowest_20m)/(before_20m-after_20m)
 print overshoot_20m_pct
 
 alterparam rng=0
 alterparam istep=0.5u
 reset
-tran 5n 20u
+tran 5n 50u 0 50n
 let common = (v(xdut.xcore.n2p)+v(xdut.xcore.n2n))/2
-meas tran before_2m avg common from=0.5u to=1u
-meas tran lowest_2m min common from=1u to=20u
-meas tran after_2m avg common from=18u to=20u
+meas tran before_2m avg common from=29.5u to=30u
+meas tran lowest_2m min common from=30u to=50u
+meas tran after_2m avg common from=48u to=50u
 let overshoot_2m_pct = 100*(after_2m-lowest_2m)/(before_2m-after_2m)
 print overshoot_2m_pct
 let overshoot_pct = overshoot_2m_pct

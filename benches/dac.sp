@@ -1,9 +1,10 @@
 klobiquad Q trim DAC, all 64 codes in one transient staircase
 
-.include cells/kq_bias.spice
-.include cells/kq_dac.spice
+.include cells/klobiquad.spice
 
-vcc VCC 0 {vdd}
+* The run starts from a 2 us supply ramp, since Newton finds no operating point of the whole
+* filter at ss, 3.0 V and -40 C, while the ramp starts from the trivial one at 0 V.
+vcc VCC 0 pwl(0 0 2u {vdd})
 xbias VCC 0 RANGE IB1 IB2 IB3 kq_bias
 xdac VCC 0 IB3 ITAIL QTRIM0 QTRIM1 QTRIM2 QTRIM3 QTRIM4 QTRIM5 kq_dac
 
@@ -11,12 +12,23 @@ xdac VCC 0 IB3 ITAIL QTRIM0 QTRIM1 QTRIM2 QTRIM3 QTRIM4 QTRIM5 kq_dac
 xmb1 IB1 IB1 0 0 sg13_hv_nmos w=10u l=2u ng=2 ad=4p as=4p pd=22u ps=22u
 xmb2 IB2 IB2 0 0 sg13_hv_nmos w=24u l=4u ng=2 ad=9.6p as=9.6p pd=50u ps=50u
 
-* gain stage tail held at its operating point
-vtail TAILSRC 0 {vdd-1.45}
+* The gain stage tail is held at the voltage of a whole filter running beside the DAC at code
+* 32, the middle of the trimmed codes, so it follows the corner and the sample. Across the codes
+* the real tail moves by VT ln 1.25 (6 mV at 27 C) more than this.
+etail TAILSRC 0 xref.itail 0 1
 vsense TAILSRC ITAIL 0
 
+xref VCC 0 REFINP REFINN REFOUTP REFOUTN VCC 0 0 0 0 0 VCC klobiquad
+brefcm REFCM 0 v = max(v(VCC) - 0.95, 0)
+rrefp REFCM REFINP 1k
+rrefn REFCM REFINN 1k
+rrefloadp REFOUTP REFOCM 10k
+rrefloadn REFOCM REFOUTN 10k
+crefp REFOUTP 0 1p
+crefn REFOUTN 0 1p
+
 * 20 MHz range
-vrange RANGESRC 0 {vdd}
+brange RANGESRC 0 v = v(VCC)
 rrange RANGESRC RANGE 1k
 
 * Code c is held from 8 us + 2 us c to 8 us + 2 us (c + 1), with 20 ns edges centred on the
@@ -36,8 +48,9 @@ rq5 QSRC5 QTRIM5 1k
 
 .control
 set num_threads=1
-save i(vsense)
+save i(vsense) v(TAILSRC)
 tran 20n 136u
+meas tran tail_v avg v(TAILSRC) from=8u to=136u
 
 * sample 100 ns before the end of each code
 linearize

@@ -35,6 +35,7 @@ def measure(run):
                             f"f0_{range_name}_mhz": f0 / 1e6, f"q_{range_name}": response.q})
 
     _, figures["selectivity_db"] = worst(selectivity, higher_is_better=True)
+    figures["range_ratio"] = figures["f0_20m_mhz"] / figures["f0_2m_mhz"]
     return figures
 
 

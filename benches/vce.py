@@ -20,7 +20,8 @@ def npn_nodes(run):
     found = devices(definitions, "klobiquad", ports, "xdut.", "npn13g2")
     if not found:
         raise fb.BenchError("no npn13G2 found under klobiquad")
-    return [(path, nodes[0], nodes[2]) for path, nodes in found]
+    # dummies drawn with every terminal on ground have no collector-emitter voltage to watch
+    return [(path, nodes[0], nodes[2]) for path, nodes in found if not {nodes[0], nodes[2]} <= {"0", "gnd"}]
 
 
 def worst(table):

@@ -107,29 +107,29 @@ xq2_15_f d_f b_f sense_f GND npn13G2 Nx=2 selft=0
 xq2_16_f d_f b_f sense_f GND npn13G2 Nx=2 selft=0
 
 * R_F sets the centre frequency: tune I2 here, by this length alone
-xrf sense_f GND GND rppd w=1u l=39u ; 10.2 kohm, IB2 27.2 uA at tt and 27 C, f0 at 0.94 of nominal on the 20 MHz range
+xrf sense_f GND GND rppd w=1u l=38.75u ; 10.1 kohm, each range of the extracted core centred in its window over corners, temperature and supply
 
 * ib2, ten unit cells; cells 2 to 10 follow RANGE
 xmp5_1_f x5_1 pg_f VCC VCC sg13_hv_pmos w=8u l=5u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as xmp1_f, 2.65 uA cell
-xmp5_2_f x5_2 pg_sw VCC VCC sg13_hv_pmos w=8u l=5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmp5_3_f x5_3 pg_sw VCC VCC sg13_hv_pmos w=8u l=5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmp5_4_f x5_4 pg_sw VCC VCC sg13_hv_pmos w=8u l=5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmp5_5_f x5_5 pg_sw VCC VCC sg13_hv_pmos w=8u l=5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmp5_6_f x5_6 pg_sw VCC VCC sg13_hv_pmos w=8u l=5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmp5_7_f x5_7 pg_sw VCC VCC sg13_hv_pmos w=8u l=5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmp5_8_f x5_8 pg_sw VCC VCC sg13_hv_pmos w=8u l=5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmp5_9_f x5_9 pg_sw VCC VCC sg13_hv_pmos w=8u l=5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmp5_10_f x5_10 pg_sw VCC VCC sg13_hv_pmos w=8u l=5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmp5_2_f x5_2 pg_sw VCC VCC sg13_hv_pmos w=8.46u l=5u as=2.8764p ad=2.8764p ps=17.6u pd=17.6u ; switched cells 5.75 % wider, so the f0 ratio of the ranges on the extracted core is 10 against the parasitic poles
+xmp5_3_f x5_3 pg_sw VCC VCC sg13_hv_pmos w=8.46u l=5u as=2.8764p ad=2.8764p ps=17.6u pd=17.6u
+xmp5_4_f x5_4 pg_sw VCC VCC sg13_hv_pmos w=8.46u l=5u as=2.8764p ad=2.8764p ps=17.6u pd=17.6u
+xmp5_5_f x5_5 pg_sw VCC VCC sg13_hv_pmos w=8.46u l=5u as=2.8764p ad=2.8764p ps=17.6u pd=17.6u
+xmp5_6_f x5_6 pg_sw VCC VCC sg13_hv_pmos w=8.46u l=5u as=2.8764p ad=2.8764p ps=17.6u pd=17.6u
+xmp5_7_f x5_7 pg_sw VCC VCC sg13_hv_pmos w=8.46u l=5u as=2.8764p ad=2.8764p ps=17.6u pd=17.6u
+xmp5_8_f x5_8 pg_sw VCC VCC sg13_hv_pmos w=8.46u l=5u as=2.8764p ad=2.8764p ps=17.6u pd=17.6u
+xmp5_9_f x5_9 pg_sw VCC VCC sg13_hv_pmos w=8.46u l=5u as=2.8764p ad=2.8764p ps=17.6u pd=17.6u
+xmp5_10_f x5_10 pg_sw VCC VCC sg13_hv_pmos w=8.46u l=5u as=2.8764p ad=2.8764p ps=17.6u pd=17.6u
 xmp5c_1_f IB2 pc_f x5_1 VCC sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as xmp1c_f, one cascode per cell
-xmp5c_2_f IB2 pc_f x5_2 VCC sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmp5c_3_f IB2 pc_f x5_3 VCC sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmp5c_4_f IB2 pc_f x5_4 VCC sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmp5c_5_f IB2 pc_f x5_5 VCC sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmp5c_6_f IB2 pc_f x5_6 VCC sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmp5c_7_f IB2 pc_f x5_7 VCC sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmp5c_8_f IB2 pc_f x5_8 VCC sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmp5c_9_f IB2 pc_f x5_9 VCC sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmp5c_10_f IB2 pc_f x5_10 VCC sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmp5c_2_f IB2 pc_f x5_2 VCC sg13_hv_pmos w=8.46u l=2u as=2.8764p ad=2.8764p ps=17.6u pd=17.6u
+xmp5c_3_f IB2 pc_f x5_3 VCC sg13_hv_pmos w=8.46u l=2u as=2.8764p ad=2.8764p ps=17.6u pd=17.6u
+xmp5c_4_f IB2 pc_f x5_4 VCC sg13_hv_pmos w=8.46u l=2u as=2.8764p ad=2.8764p ps=17.6u pd=17.6u
+xmp5c_5_f IB2 pc_f x5_5 VCC sg13_hv_pmos w=8.46u l=2u as=2.8764p ad=2.8764p ps=17.6u pd=17.6u
+xmp5c_6_f IB2 pc_f x5_6 VCC sg13_hv_pmos w=8.46u l=2u as=2.8764p ad=2.8764p ps=17.6u pd=17.6u
+xmp5c_7_f IB2 pc_f x5_7 VCC sg13_hv_pmos w=8.46u l=2u as=2.8764p ad=2.8764p ps=17.6u pd=17.6u
+xmp5c_8_f IB2 pc_f x5_8 VCC sg13_hv_pmos w=8.46u l=2u as=2.8764p ad=2.8764p ps=17.6u pd=17.6u
+xmp5c_9_f IB2 pc_f x5_9 VCC sg13_hv_pmos w=8.46u l=2u as=2.8764p ad=2.8764p ps=17.6u pd=17.6u
+xmp5c_10_f IB2 pc_f x5_10 VCC sg13_hv_pmos w=8.46u l=2u as=2.8764p ad=2.8764p ps=17.6u pd=17.6u
 
 * range switch
 xmrp rangeb RANGE VCC VCC sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic inverter

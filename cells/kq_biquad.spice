@@ -1,42 +1,80 @@
 * klobiquad low-Q biquad: two npn integrators with diode loads on node 1 and a
 * high-impedance node 2 whose common mode is held to node 1's
 
-.subckt kq_biquad VCC GND EP EN N1P N1N N2P N2N TAIL1 TAIL2 TAIL3 TAILCM
-* g1, input stage into node 1
-xq1a N1N EP TAIL1 GND npn13G2 Nx=10 selft=0 ; I2/4 = 54 uA, RE/re 0.55 % (npn13g2_nx10.csv row 69), same density as the diodes
-xq1b N1N EP TAIL1 GND npn13G2 Nx=10 selft=0
-xq1c N1P EN TAIL1 GND npn13G2 Nx=10 selft=0
-xq1d N1P EN TAIL1 GND npn13G2 Nx=10 selft=0
+.subckt kq_biquad VCC GND EP EN N1P N1N N2P N2N TAIL1A TAIL1B TAIL2 TAIL3A TAIL3B TAILCM TAILF
+* g1, input stage into node 1, a 1:4 multi-tanh doublet
+* Each half has its own tail, since a shared emitter would make the doublet one plain pair.
+* The 1:4 halves have equal current density at balance and together give 0.64 of a plain
+* pair's gm, so the doublet's current sets a1 and Q0 as before.
+xq1a N1N EP TAIL1A GND npn13G2 Nx=10 selft=0 ; half A, area 1, 10 tail fingers over 5 units = 28 uA, RE/re 0.3 % (npn13g2_nx10.csv row 66)
+xq1b N1P EN TAIL1A GND npn13G2 Nx=10 selft=0 ; half A, area 4
+xq1c N1P EN TAIL1A GND npn13G2 Nx=10 selft=0
+xq1d N1P EN TAIL1A GND npn13G2 Nx=10 selft=0
+xq1e N1P EN TAIL1A GND npn13G2 Nx=10 selft=0
+xq1f N1N EP TAIL1B GND npn13G2 Nx=10 selft=0 ; half B, area 4
+xq1g N1N EP TAIL1B GND npn13G2 Nx=10 selft=0
+xq1h N1N EP TAIL1B GND npn13G2 Nx=10 selft=0
+xq1i N1N EP TAIL1B GND npn13G2 Nx=10 selft=0
+xq1j N1P EN TAIL1B GND npn13G2 Nx=10 selft=0 ; half B, area 1
 
-* diode loads, g_d = 2 g from the g1 and g3 collector currents
-xd1a VCC VCC N1P GND npn13G2 Nx=10 selft=0 ; I2/4 each, as xq1a
+* diode loads at the density of g1, carrying the collector currents of g1 and g3
+xd1a VCC VCC N1P GND npn13G2 Nx=10 selft=0 ; 28 uA each, RE/re 0.3 % as xq1a
 xd1b VCC VCC N1P GND npn13G2 Nx=10 selft=0
 xd1c VCC VCC N1P GND npn13G2 Nx=10 selft=0
 xd1d VCC VCC N1P GND npn13G2 Nx=10 selft=0
+xd1e VCC VCC N1P GND npn13G2 Nx=10 selft=0
+xd1f VCC VCC N1P GND npn13G2 Nx=10 selft=0
+xd1g VCC VCC N1P GND npn13G2 Nx=10 selft=0
+xd1h VCC VCC N1P GND npn13G2 Nx=10 selft=0
 xd2a VCC VCC N1N GND npn13G2 Nx=10 selft=0
 xd2b VCC VCC N1N GND npn13G2 Nx=10 selft=0
 xd2c VCC VCC N1N GND npn13G2 Nx=10 selft=0
 xd2d VCC VCC N1N GND npn13G2 Nx=10 selft=0
+xd2e VCC VCC N1N GND npn13G2 Nx=10 selft=0
+xd2f VCC VCC N1N GND npn13G2 Nx=10 selft=0
+xd2g VCC VCC N1N GND npn13G2 Nx=10 selft=0
+xd2h VCC VCC N1N GND npn13G2 Nx=10 selft=0
 
-* g2, integrator from node 1 into node 2
-xq2a N2N N1P TAIL2 GND npn13G2 Nx=10 selft=0 ; same density as g1
+* g2, integrator from node 1 into node 2, plain pair
+xq2a N2N N1P TAIL2 GND npn13G2 Nx=10 selft=0 ; 58 uA each, RE/re 0.64 % (npn13g2_nx10.csv row 69)
 xq2b N2N N1P TAIL2 GND npn13G2 Nx=10 selft=0
-xq2c N2P N1N TAIL2 GND npn13G2 Nx=10 selft=0
-xq2d N2P N1N TAIL2 GND npn13G2 Nx=10 selft=0
+xq2c N2N N1P TAIL2 GND npn13G2 Nx=10 selft=0
+xq2d N2N N1P TAIL2 GND npn13G2 Nx=10 selft=0
+xq2e N2P N1N TAIL2 GND npn13G2 Nx=10 selft=0
+xq2f N2P N1N TAIL2 GND npn13G2 Nx=10 selft=0
+xq2g N2P N1N TAIL2 GND npn13G2 Nx=10 selft=0
+xq2h N2P N1N TAIL2 GND npn13G2 Nx=10 selft=0
 
-* g3, feedback from node 2 into node 1
-xq3a N1P N2P TAIL3 GND npn13G2 Nx=10 selft=0 ; same density as g1
-xq3b N1P N2P TAIL3 GND npn13G2 Nx=10 selft=0
-xq3c N1N N2N TAIL3 GND npn13G2 Nx=10 selft=0
-xq3d N1N N2N TAIL3 GND npn13G2 Nx=10 selft=0
+* g3, feedback from node 2 into node 1, a 1:4 doublet as g1
+xq3a N1P N2P TAIL3A GND npn13G2 Nx=10 selft=0 ; half A, area 1, 17 uA, RE/re 0.19 % (npn13g2_nx10.csv row 64)
+xq3b N1N N2N TAIL3A GND npn13G2 Nx=10 selft=0 ; half A, area 4
+xq3c N1N N2N TAIL3A GND npn13G2 Nx=10 selft=0
+xq3d N1N N2N TAIL3A GND npn13G2 Nx=10 selft=0
+xq3e N1N N2N TAIL3A GND npn13G2 Nx=10 selft=0
+xq3f N1P N2P TAIL3B GND npn13G2 Nx=10 selft=0 ; half B, area 4
+xq3g N1P N2P TAIL3B GND npn13G2 Nx=10 selft=0
+xq3h N1P N2P TAIL3B GND npn13G2 Nx=10 selft=0
+xq3i N1P N2P TAIL3B GND npn13G2 Nx=10 selft=0
+xq3j N1N N2N TAIL3B GND npn13G2 Nx=10 selft=0 ; half B, area 1
 
-* node 2 loads
-xmp1 N2P GP VCC VCC sg13_hv_pmos w=60u l=2u ng=6 ad=24p as=24p pd=126u ps=126u ; 109 uA, gm/ID 4 at 1.7 uA/um (hv_pmos.csv row 825) for low noise, VSD 0.7 V
-xmp2 N2N GP VCC VCC sg13_hv_pmos w=60u l=2u ng=6 ad=24p as=24p pd=126u ps=126u ; mirror of xmp1
-xmp3 GP GP VCC VCC sg13_hv_pmos w=15u l=2u ng=2 ad=6p as=6p pd=32u ps=32u ; quarter of a load
+* node 2 loads, a fixed part from a diode on TAILF and a part set by the common-mode loop
+* The fixed part carries three quarters of g2's current, which lowers the loop's gain and
+* the capacitance on GP. Its error only moves the share of the controlled part.
+xmp1 N2P TAILF VCC VCC sg13_hv_pmos w=240u l=2u ng=24 ad=96p as=96p pd=504u ps=504u ; 12 x xmp4, 170 uA, 0.7 uA/um, gm/ID 5.9, vdsat 0.24 V (hv_pmos.csv row 816), wide for VSD of one VBE at 85 C
+xmp2 N2N TAILF VCC VCC sg13_hv_pmos w=240u l=2u ng=24 ad=96p as=96p pd=504u ps=504u ; mirror of xmp1
+xmp4 TAILF TAILF VCC VCC sg13_hv_pmos w=20u l=2u ng=2 ad=8p as=8p pd=42u ps=42u ; 14.2 uA from TAILF
+xmp1c N2P GP VCC VCC sg13_hv_pmos w=45u l=1u ng=9 ad=18p as=18p pd=108u ps=108u ; 4.5 x xmp3, 64 uA when the loop is balanced
+xmp2c N2N GP VCC VCC sg13_hv_pmos w=45u l=1u ng=9 ad=18p as=18p pd=108u ps=108u ; mirror of xmp1c
+xmp3 GP GP VCC VCC sg13_hv_pmos w=10u l=1u ng=2 ad=4p as=4p pd=24u ps=24u ; 14.2 uA, 1.4 uA/um, gm/ID 6.3 (hv_pmos.csv row 703), L 1 for a high pole on GP
 
-* common-mode feedback: g3's emitter follows node 2's common mode and g2's
-* follows node 1's, so comparing the two sets node 2 to node 1
-xmn1 GP TAIL2 TAILCM GND sg13_hv_nmos w=20u l=1u ng=2 ad=8p as=8p pd=42u ps=42u ; 27 uA, gm/ID 8 (hv_nmos.csv row 699)
-xmn2 VCC TAIL3 TAILCM GND sg13_hv_nmos w=20u l=1u ng=2 ad=8p as=8p pd=42u ps=42u ; mirror of xmn1
+* common-mode feedback: g3's emitters follow node 2's common mode and g2's
+* follows node 1's, so comparing the two sets node 2 to node 1. Both doublet halves
+* are sensed, so their emitters' signal swings cancel.
+* xmn1a and xmn1b are twice as wide as xmn2a and xmn2b, which offsets the loop by about 23 mV and
+* takes node 2 back up to node 1. g3's units run at a third of g2's density, so with equal
+* devices node 2 would settle 32 mV below node 1 and g2's base-collector junction would open.
+xmn1a GP TAIL2 TAILCM GND sg13_hv_nmos w=20u l=1u ng=4 ad=8p as=8p pd=44u ps=44u ; 6.8 uA, 0.34 uA/um, gm/ID 16
+xmn1b GP TAIL2 TAILCM GND sg13_hv_nmos w=20u l=1u ng=4 ad=8p as=8p pd=44u ps=44u
+xmn2a VCC TAIL3A TAILCM GND sg13_hv_nmos w=10u l=1u ng=2 ad=4p as=4p pd=22u ps=22u ; 6.8 uA, gm/ID 13.5, VGS 0.71 V (hv_nmos.csv row 692)
+xmn2b VCC TAIL3B TAILCM GND sg13_hv_nmos w=10u l=1u ng=2 ad=4p as=4p pd=22u ps=22u
 .ends kq_biquad

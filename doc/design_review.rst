@@ -118,3 +118,159 @@ configuration unless marked as the project's own.
        into node 2 on both ranges at every corner (schematic until the core is
        drawn). The bias loops are stepped by bias_step, with rows on their
        overshoot and settling.
+
+Review of the first landing and of the revised plan
+---------------------------------------------------
+
+The first landing was read as a design review and its benches were run beyond
+CI (R11 to R19). The revised plan was then reviewed once more by reading, hand
+arithmetic and a normalised loop model (R20 to R29). Each finding below names
+the fix taken into the design and the row, test or run that covers it. Rows
+marked as the project's own are in signoff/klobiquad.toml beside the
+specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - Dynamic range misses with plain pairs: the schematic estimate gave
+       37.8 dB at tt and 36.9 dB at slow_cold on the 20 MHz range, with 1 %
+       THD at 17 to 22 mV peak output and Q near 6 at 20 mV.
+     - serious
+     - g1 and g3 are 1:4 multi-tanh doublets, each half on its own tail. The
+       tail fingers of g1, g2 and g3 are re-solved so that the diode loads
+       carry the same current as before (a1 = 0.40, Q0 = 0.70, both finger
+       and capacitor ratios). The gain stage runs at 1.5 times the current
+       with 5 rsil units in place of 6, which lowers its noise at the same
+       A_G.
+     - dr_est_2m and dr_est_20m at tt, slow_cold and fast_hot (``make dr``),
+       recorded in the note on the linearised loop: 47.4, 45.8 and 47.9 dB
+       on the 2 MHz range and 44.2, 43.5 and 44.5 dB on the 20 MHz range
+       (schematic). dr_2m and dr_20m on the model stay pending.
+   * - R12
+     - f0 had almost no margin at the ends of temperature and supply, where
+       no row looked.
+     - serious
+     - The nine switched IB2 cells are 5.75 % wider than the fixed one, so the
+       f0 ratio of the ranges is near 10, and R_F centres both ranges in
+       their windows.
+     - f0_2m_held and f0_20m_held, rows of the project's own at the held-Q
+       rows' temperature and supply points, and range_ratio (func bench).
+   * - R13
+     - The node-2 common-mode loop overshot 27.1 % at fast_hot.
+     - serious
+     - The node-2 loads are split into a fixed part mirrored from a tail
+       finger and a smaller part under the loop's control, which lowers the
+       loop's gain and the capacitance on its gate line.
+     - cm2_overshoot, a row of the project's own, now at most 15 %
+       (4.3 % worst, at fast_hot, on the extracted core in the run of commit
+       ea59516).
+   * - R14
+     - No bench overdrove the input or changed RANGE or the code while the
+       filter ran.
+     - minor
+     - A 300 mV burst bench and a mode-change bench.
+     - overload_recovery, mode_change_settle and mode_change_decay, rows of
+       the project's own at every corner.
+   * - R15
+     - The held Q falls with temperature and uses most of the window.
+     - minor
+     - Not done. The held-Q rows are met, and the slope is listed as an open
+       design target in signoff/pending.
+     - q_held_2m, q_held_20m and their mismatch rows.
+   * - R16
+     - The DAC bench held the gain-stage tail at VCC - 1.45 V at every corner.
+     - minor
+     - The bench runs a whole filter beside the DAC and holds the DAC's
+       output at that filter's tail voltage, at the run's corner, supply,
+       temperature and sample.
+     - dac_step and dac_step_mc; the planted DAC fault is still caught.
+   * - R17
+     - The command benches rely on ngspice keeping the first definition of a
+       subcircuit, so that the sign-off netlist wins over the cells.
+     - minor
+     - The order is kept.
+     - The note on benches on the extracted core shows a command bench
+       simulating the extraction, with its run.
+   * - R18
+     - The response plot's axis labels collide and its title is cut.
+     - minor
+     - Plain decade ticks in the datasheet's figures.
+     - The datasheet's figures.
+   * - R19
+     - Headroom at slow_cold fell short in the node-2 common-mode tail and in
+       the gain pair.
+     - minor
+     - The cascode base is 30 mV under VCC and the node-2 loads are wider.
+       The gain pair still keeps only 0.28 to 0.31 V of the 0.35 V budget on
+       the 2 MHz range, listed in signoff/pending.
+     - The optable bench, whose tables at slow_cold and fast_hot are in the
+       note on operating points.
+   * - R20
+     - Doublets in g1 and g3 alone lift 1 % THD only to about 31 mV.
+     - serious
+     - A low a1 keeps node 1 small, so g2 and the gain stage stay plain and
+       compress little. The gain-stage doublet was not needed.
+     - dr_est at three corners; the hd3 benches print Q at 20 mV, within 2 %
+       of small-signal Q at every corner on both ranges in the runs of the note
+       on the linearised loop (schematic); power_20m.
+   * - R21
+     - A bleed would make a1 and Q0 follow a difference of nmos and pmos
+       currents.
+     - serious
+     - No bleed. a1 and Q0 are ratios of fingers of one IB2 mirror and of
+       capacitors.
+     - q_held_2m and q_held_20m at 3.0 and 3.6 V.
+   * - R22
+     - One R_F could not centre both ranges with a range ratio of 9.59.
+     - serious
+     - The switched IB2 cells are wider, as under R12.
+     - f0_2m_held, f0_20m_held and range_ratio.
+   * - R23
+     - A model built on DC transfer curves would read the 1 % THD level
+       about 4 dB high.
+     - serious
+     - Belongs to the model, which is not built yet.
+     - Pending with the model.
+   * - R24
+     - Self-heating was set aside on wrong numbers.
+     - minor
+     - The gain-stage pair at the 20 MHz currents was simulated with
+       selft=1 against selft=0: A_G moves by -0.11 to -0.23 %, and after the
+       trim at 27 C less than 0.05 % of loop gain is left.
+     - The note on self-heating, with its run.
+   * - R25
+     - 10 uV is below reltol on a 2.5 V node.
+     - minor
+     - The overload bench compares two transients, with and without the
+       burst, at the same fixed maximum step.
+     - overload_recovery.
+   * - R26
+     - RANGE from 0 to 1 can stop the f core and fire the shared start-up.
+     - minor
+     - Measured: the f core's current dips to 13 to 32 % of its final value
+       for 0.1 to 0.6 us, the start-up node stays under 0.1 V and the q core
+       moves by under 0.01 %.
+     - mode_change_settle, and the datasheet.
+   * - R27
+     - Dummies extract as devices, and a one-row ABBA cannot map P onto N.
+     - minor
+     - Dummies stand in the schematic as drawn, pairs are drawn as
+       cross-coupled quads.
+     - LVS of kq_core in signoff/kq_core.toml.
+   * - R28
+     - The gain stage's noise formula undercounted its shot noise.
+     - minor
+     - Corrected. The gain stage was resized for noise at fixed A_G.
+     - The noise breakdown in the note on the linearised loop.
+   * - R29
+     - The CPU table undercounted the extracted run.
+     - minor
+     - Long sweeps stay make targets (dr, crossings).
+     - The CI time recorded in the README.

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -22,21 +23,24 @@ def last_ac(folder):
     return read_ac(files[-1])
 
 
-def response(spec, out, run_name):
+def response(spec, out, run_name, source):
     figure, axes = plt.subplots(figsize=(6, 3.4))
     for range_name, nominal in (("2m", 2e6), ("20m", 20e6)):
         frequency, gain = last_ac(spec / f"ac_{range_name}" / "tt")
         axes.semilogx(frequency / nominal, 20 * np.log10(np.abs(gain)), label=f"{range_name.upper()}Hz range")
+    # plain ticks, since the log axis' own minor labels collide
+    axes.set_xticks([0.2, 0.5, 1, 2, 5], ["0.2", "0.5", "1", "2", "5"])
+    axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.set_xlabel("frequency / nominal centre frequency")
     axes.set_ylabel("gain (dB)")
-    axes.set_title(f"trimmed response at tt, schematic ({run_name})", fontsize=9)
+    axes.set_title(f"trimmed response at tt, {source}\n{run_name}", fontsize=8)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(out / "response_tt.png", dpi=110)
 
 
-def held_q(spec, out, run_name):
+def held_q(spec, out, run_name, source):
     values = spec / "values.csv"
     if not values.is_file():
         raise SystemExit(f"{values}: missing")
@@ -53,7 +57,7 @@ def held_q(spec, out, run_name):
     axes.axhspan(7, 13, color="0.9", zorder=0)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("Q, code held from 27 C, 3.3 V")
-    axes.set_title(f"held Q, schematic ({run_name})", fontsize=9)
+    axes.set_title(f"held Q, {source}\n{run_name}", fontsize=8)
     axes.legend(fontsize=6, ncol=2)
     figure.tight_layout()
     figure.savefig(out / "held_q.png", dpi=110)
@@ -65,9 +69,11 @@ if __name__ == "__main__":
     parser.add_argument("--out", default="doc/figures", type=Path)
     parser.add_argument("--run", default="signoff run signoff/klobiquad.toml",
                         help="the run that made the data, printed on each figure")
+    parser.add_argument("--source", default="extracted core", choices=("schematic", "extracted core"),
+                        help="what the run simulated, printed on each figure")
     arguments = parser.parse_args()
     if not arguments.spec.is_dir():
         raise SystemExit(f"{arguments.spec}: no such folder")
     arguments.out.mkdir(parents=True, exist_ok=True)
-    response(arguments.spec, arguments.out, arguments.run)
-    held_q(arguments.spec, arguments.out, arguments.run)
+    response(arguments.spec, arguments.out, arguments.run, arguments.source)
+    held_q(arguments.spec, arguments.out, arguments.run, arguments.source)

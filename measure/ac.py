@@ -8,13 +8,15 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path, columns):
+def read_wrdata(path, columns, header_lines=0):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file (the analysis wrote no data)")
     rows = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
+            if number <= header_lines:
+                continue
             fields = line.split()
             if not fields:
                 continue

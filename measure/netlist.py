@@ -38,7 +38,9 @@ def read_lines(path, seen=None):
 
 
 def subcircuits(lines):
-    """{name: (ports, [instance lines])}, names in lower case."""
+    """{name: (ports, [instance lines])}, names in lower case. As in ngspice, the first
+    definition of a name is kept and a later one is read but dropped, so an extracted cell
+    included ahead of the schematic stands for it."""
     found, current = {}, None
     for line in lines:
         words = line.split()
@@ -50,7 +52,11 @@ def subcircuits(lines):
                 raise NetlistError(f"'{line}': .subckt without a name")
             current = words[1].lower()
             ports = [word.lower() for word in words[2:] if "=" not in word and word.lower() != "params:"]
-            found[current] = (ports, [])
+            if current in found:
+                found[f"{current} (repeated)"] = (ports, [])
+                current = f"{current} (repeated)"
+            else:
+                found[current] = (ports, [])
         elif keyword == ".ends":
             if current is None:
                 raise NetlistError(".ends without .subckt")
@@ -59,7 +65,7 @@ def subcircuits(lines):
             found[current][1].append(line)
     if current is not None:
         raise NetlistError(f".subckt {current} has no .ends")
-    return found
+    return {name: value for name, value in found.items() if not name.endswith(" (repeated)")}
 
 
 def _instance(line):

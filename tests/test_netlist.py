@@ -62,3 +62,11 @@ def test_unknown_top_fails():
     definitions = subcircuits(read_lines(CASES / "netlist_two_levels.spice"))
     with pytest.raises(NetlistError):
         devices(definitions, "nothere", TOP, "xdut.", "npn13g2")
+
+
+def test_first_definition_of_a_subcircuit_is_kept():
+    lines = [".subckt cell a b", "xq1 a b 0 0 npn13G2", ".ends",
+             ".subckt cell a b", "xq9 b a 0 0 npn13G2", "xq10 b a 0 0 npn13G2", ".ends"]
+    found = subcircuits(lines)
+    assert list(found) == ["cell"]
+    assert found["cell"][1] == ["xq1 a b 0 0 npn13G2"]

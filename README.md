@@ -16,43 +16,51 @@ The circuit is described in doc/design.md and its datasheet is doc/datasheet.md.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet). They were made by `signoff run signoff/klobiquad.toml` on commit 88fd79d, whose spec/table.md this is. Each row gives the worst value over the corners tt, slow_cold and fast_hot, their supply and temperature points and the mismatch samples. Rows that are not measured belong to the model, which is not built yet, and are listed in signoff/pending with the other open items. The whole run took 9.4 minutes on 7 cores.
+The figures below come from `signoff run signoff/klobiquad.toml`, run by .ci/run in a clean clone of commit ea59516 (the spec check took 41 minutes on 8 cores). The filter core kq_core is simulated from its extraction (Magic, capacitance only, selft=0 put back on every npn13G2) in every row, and the bias and the trim DAC stay schematic, which is why signoff writes "on the schematic". Each row gives the worst value over the corners tt, slow_cold and fast_hot, their supply and temperature points and the mismatch samples. The model rows are not measured because the model is not built yet. The mismatch rows of Q are missed since the loop was linearised, and the overload and mode-change rows have no value at slow_cold, where ngspice finds no operating point for their plain decks. Every one of these is listed, with its reason, in signoff/pending. The drawn core's own configuration, signoff/kq_core.toml, passes DRC, LVS and extraction (area 146,846 um², supply power 5.49 mW at tt with the extracted core).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole filter, trimmed: output at f0 over output at f0/2 and 2 f0 for equal input tones, worse range | at least 18 | 22.501 | dB | tt | 22.501 | 22.501 | met on the schematic |
-| whole filter, trimmed: output at f0 over output at f0/2 and 2 f0 for equal input tones, worse range | at least 18 | 22.259 | dB | fast_hot | 22.259 | 23.562 | met on the schematic |
-| centre frequency, 2 MHz range | at least 1.5, at most 2.5 | 2.4114 | MHz | fast_hot | 1.626 | 2.4114 | met on the schematic |
-| centre frequency, 20 MHz range | at least 15, at most 25 | 15.654 | MHz | slow_cold | 15.654 | 23.025 | met on the schematic |
-| Q at the trim point, 2 MHz range | at least 8.5, at most 11.5 | 9.3101 |  | fast_hot | 9.3101 | 9.6031 | met on the schematic |
-| Q at the trim point, 20 MHz range | at least 8.5, at most 11.5 | 9.3135 |  | fast_hot | 9.3135 | 9.645 | met on the schematic |
-| Q with the trim code held, 2 MHz range | at least 7, at most 13 | 8.3305 |  | slow_cold temp=85 vdd=3.0 | 8.3305 | 11.382 | met on the schematic |
-| Q with the trim code held, 20 MHz range | at least 7, at most 13 | 8.6541 |  | slow_cold temp=85 vdd=3.0 | 8.6541 | 10.9 | met on the schematic |
-| response to a step of at most 0.5 mV, late envelope over early envelope, worst of the trimmed code and the two above, 2 MHz range | at most 1 | 0.013388 |  | slow_cold | 0.0044802 | 0.013388 | met on the schematic |
-| response to a step of at most 0.5 mV, late envelope over early envelope, worst of the trimmed code and the two above, 20 MHz range | at most 1 | 0.012184 |  | slow_cold | 0.0048705 | 0.012184 | met on the schematic |
-| HD3 at 20 mV peak differential output at f0, 2 MHz range | at most -30 | -37.184 | dBc | slow_cold | -44.942 | -37.184 | met on the schematic |
-| HD3 at 20 mV peak differential output at f0, 20 MHz range | at most -30 | -37.572 | dBc | slow_cold | -45.531 | -37.572 | met on the schematic |
+| whole filter, trimmed: output at f0 over output at f0/2 and 2 f0 for equal input tones, worse range | at least 18 | 22.673 | dB | tt | 22.673 | 22.673 | met on the schematic |
+| whole filter, trimmed: output at f0 over output at f0/2 and 2 f0 for equal input tones, worse range | at least 18 | 22.387 | dB | fast_hot | 22.387 | 23.99 | met on the schematic |
+| centre frequency, 2 MHz range | at least 1.5, at most 2.5 | 1.5939 | MHz | slow_cold | 1.5939 | 2.354 | met on the schematic |
+| centre frequency, 20 MHz range | at least 15, at most 25 | 16.055 | MHz | slow_cold | 16.055 | 23.426 | met on the schematic |
+| Q at the trim point, 2 MHz range | at least 8.5, at most 11.5 | 9.3309 |  | tt | 9.3309 | 9.6557 | met on the schematic |
+| Q at the trim point, 20 MHz range | at least 8.5, at most 11.5 | 9.3906 |  | tt | 9.3906 | 9.6429 | met on the schematic |
+| Q with the trim code held, 2 MHz range | at least 7, at most 13 | 12.651 |  | slow_cold temp=-40 vdd=3.6 | 8.2474 | 12.651 | met on the schematic |
+| Q with the trim code held, 20 MHz range | at least 7, at most 13 | 8.629 |  | slow_cold temp=85 vdd=3.0 | 8.629 | 10.993 | met on the schematic |
+| response to a step of at most 0.5 mV, late envelope over early envelope, worst of the trimmed code and the two above, 2 MHz range | at most 1 | 0.021312 |  | slow_cold | 0.0045893 | 0.021312 | met on the schematic |
+| response to a step of at most 0.5 mV, late envelope over early envelope, worst of the trimmed code and the two above, 20 MHz range | at most 1 | 0.012935 |  | slow_cold | 0.0052008 | 0.012935 | met on the schematic |
+| HD3 at 20 mV peak differential output at f0, 2 MHz range | at most -30 | -48.69 | dBc | slow_cold | -53.834 | -48.69 | met on the schematic |
+| HD3 at 20 mV peak differential output at f0, 20 MHz range | at most -30 | -49.007 | dBc | slow_cold | -54.583 | -49.007 | met on the schematic |
 | model: 1% THD level over noise from 0.1 to 10 f0, 2 MHz range | at least 40 |  | dB |  |  |  | not measured |
 | model: 1% THD level over noise from 0.1 to 10 f0, 20 MHz range | at least 40 |  | dB |  |  |  | not measured |
 | model: dynamic range, stretch, 2 MHz range | at least 48 |  | dB |  |  |  | not measured (stretch) |
 | model: dynamic range, stretch, 20 MHz range | at least 48 |  | dB |  |  |  | not measured (stretch) |
 | model Q against the transistors at the same corner and code, worse range | at most 10 |  | % |  |  |  | not measured |
-| supply power, 20 MHz range, trimmed, into the specified load | at most 6 | 4.2966 | mW | tt | 4.2966 | 4.2966 | met on the schematic |
-| largest collector-emitter voltage of any npn13G2 in operation, at 3.6 V, against the kit's least BVCEO | at most 1.4 | 1.2185 | V | slow_cold vdd=3.6 | 1.1997 | 1.2185 | met on the schematic |
+| supply power, 20 MHz range, trimmed, into the specified load | at most 6 | 5.5399 | mW | tt | 5.5399 | 5.5399 | met on the schematic |
+| largest collector-emitter voltage of any npn13G2 in operation, at 3.6 V, against the kit's least BVCEO | at most 1.4 | 1.2099 | V | slow_cold vdd=3.6 | 1.1862 | 1.2099 | met on the schematic |
 | from the end of a 10 us supply ramp until bias currents and output common mode stay within 1% of their values at 100 us, each of which lies within 20% of its hand value at the corner | at most 20 | 0 | us | tt | 0 | 0 | met on the schematic |
-| largest step of I3 between adjacent trim codes, as a share of I3 | at most 0.5 | 0.39679 | % | slow_cold | 0.3967 | 0.39679 | met on the schematic |
-| largest step of I3 between adjacent trim codes under mismatch | at most 0.5 | 0.41632 | % | tt sample 10 | 0.39939 | 0.41632 | met on the schematic |
-| Q at the trim point under mismatch, each sample trimmed, 2 MHz range | at least 8.5, at most 11.5 | 9.3664 |  | tt sample 2 | 9.3664 | 9.7174 | met on the schematic |
-| Q at the trim point under mismatch, each sample trimmed, 20 MHz range | at least 8.5, at most 11.5 | 9.3185 |  | tt sample 3 | 9.3185 | 9.653 | met on the schematic |
-| node 2 common-mode loop: overshoot of its response to a common-mode current step, worse range | at most 30 | 27.079 | % | fast_hot | 12.987 | 27.079 | met on the schematic |
-| Q with the trim code held under mismatch, each sample trimmed at 27 C and 3.3 V, 2 MHz range | at least 7, at most 13 | 8.6986 |  | tt temp=85 vdd=3.0 sample 1 | 8.6986 | 10.812 | met on the schematic |
-| Q with the trim code held under mismatch, each sample trimmed at 27 C and 3.3 V, 20 MHz range | at least 7, at most 13 | 8.7383 |  | tt temp=85 vdd=3.0 sample 3 | 8.7383 | 10.185 | met on the schematic |
+| largest step of I3 between adjacent trim codes, as a share of I3 | at most 0.5 | 0.39679 | % | slow_cold | 0.39671 | 0.39679 | met on the schematic |
+| largest step of I3 between adjacent trim codes under mismatch | at most 0.5 | 0.4218 | % | tt sample 7 | 0.39897 | 0.4218 | met on the schematic |
+| Q at the trim point under mismatch, each sample trimmed, 2 MHz range | at least 8.5, at most 11.5 | 5.1851 |  | tt sample 2 | 5.1851 | 9.6288 | missed on the schematic |
+| Q at the trim point under mismatch, each sample trimmed, 20 MHz range | at least 8.5, at most 11.5 | 6.0457 |  | tt sample 2 | 6.0457 | 11.139 | missed on the schematic |
+| centre frequency, untrimmed, at the held-Q rows' temperatures and supplies, 2 MHz range | at least 1.5, at most 2.5 | 1.5481 | MHz | slow_cold temp=85 vdd=3.0 | 1.5481 | 2.4265 | met on the schematic |
+| centre frequency, untrimmed, at the held-Q rows' temperatures and supplies, 20 MHz range | at least 15, at most 25 | 15.515 | MHz | slow_cold temp=85 vdd=3.0 | 15.515 | 24.22 | met on the schematic |
+| centre frequency of the 20 MHz range over that of the 2 MHz range, both trimmed, within 1 % of 10 | at least 9.9, at most 10.1 | 10.074 |  | slow_cold | 9.9513 | 10.074 | met on the schematic |
+| node 2 common-mode loop: overshoot of its response to a common-mode current step, worse range | at most 15 | 4.3233 | % | fast_hot | 0.82467 | 4.3233 | met on the schematic |
+| Q with the trim code held under mismatch, each sample trimmed at 27 C and 3.3 V, 2 MHz range | at least 7, at most 13 | 4.9373 |  | tt temp=85 vdd=3.0 sample 2 | 4.9373 | 10.861 | missed on the schematic |
+| Q with the trim code held under mismatch, each sample trimmed at 27 C and 3.3 V, 20 MHz range | at least 7, at most 13 | 5.8217 |  | tt temp=85 vdd=3.0 sample 2 | 5.8217 | 12.018 | missed on the schematic |
 | Q-path bias loop: overshoot of IB3 after a current step injected into the loop | at most 10 | 0.0004 | % | tt | 0.0003 | 0.0004 | met on the schematic |
-| centre-frequency bias loop: overshoot of IB2 after a current step injected into the loop | at most 10 | 0.0004 | % | slow_cold | 0 | 0.0004 | met on the schematic |
+| centre-frequency bias loop: overshoot of IB2 after a current step injected into the loop | at most 10 | 0.0002 | % | tt | 0 | 0.0002 | met on the schematic |
 | Q-path bias loop: settling of IB3 to 2 % after the injected step | at most 5 | 0.25948 | us | fast_hot | 0.23029 | 0.25948 | met on the schematic |
-| centre-frequency bias loop: settling of IB2 to 2 % after the injected step | at most 5 | 0.58734 | us | slow_cold | 0.55499 | 0.58734 | met on the schematic |
+| centre-frequency bias loop: settling of IB2 to 2 % after the injected step | at most 5 | 0.60908 | us | slow_cold | 0.57482 | 0.60908 | met on the schematic |
 | change of IB3 after a 100 mV supply step, against a 0.25 % share of loop-gain drift over 3.0 to 3.6 V | at most 0.05 | 0.00024662 | % | slow_cold | 0.0001779 | 0.00024662 | met on the schematic |
-| start-up kick gate once both cores run: the kick stays off | at most 0.3 | 0.014758 | V | fast_hot | 0.013442 | 0.014758 | met on the schematic |
+| start-up kick gate once both cores run: the kick stays off | at most 0.3 | 0.014736 | V | fast_hot | 0.013418 | 0.014736 | met on the schematic |
+| after a 300 mV peak differential burst at f0 for 20 cycles at code 32, worse range: time until the output stays within 10 uV differential and 1 mV common mode of a run without the burst, in envelope time constants of Q = 13 | at most 12 |  |  |  |  |  | not measured |
+| RANGE switched from 0 to 1 and back, with the code moved between 35 and 31, while the filter runs: time until bias currents and output common mode stay within 1 % of their final values, worse direction | at most 20 |  | us |  |  |  | not measured |
+| after that switch, response to a 0.5 mV step, late envelope over early envelope, worse direction | at most 1 |  |  |  |  |  | not measured |
+
+The trim code and the range are static pins, so the IP has no clocked logic, and no logic bench, flow or logic fault applies.
 
 ## Ports
 
@@ -73,17 +81,18 @@ Two commands do all the set-up on a fresh machine with the tools below:
     make demo     # the trimmed filter at tt on both ranges: f0, Q and selectivity
     bash .ci/run  # installs the packages it uses, then runs the tests: make check
 
-`make check` is the test command. It builds the sizing tables, runs the pytest tests of the measurement code, runs `signoff run signoff/klobiquad.toml` whole and prints signoff/pending. Other targets are `make tables` (gm/IC and gm/ID tables into build/tables), `make test` (pytest alone), `make signoff` and `make dr` (the dynamic-range estimate from the transistors at tt).
+`make check` is the test command. It builds the sizing tables, draws the core (`make layout`), runs the pytest tests, runs the project's own LU.b and wide-metal spacing script on the core (`make rules`), extracts the core (`make extract`), runs `signoff run` whole on each configuration in signoff/ (klobiquad.toml for every row of the specification, kq_core.toml for DRC, LVS and extraction of the drawn core) and prints signoff/pending. Other targets are `make tables`, `make test`, `make dr` (the dynamic-range estimate from the transistors at tt, slow_cold and fast_hot), `make crossings` (each block's shortest bench at the five crossings of process, passives, temperature and supply) and `make plots`.
 
 ## Tools
 
-The project needs ngspice, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off command `signoff`. signoff is the project's sign-off: it runs every bench at the typical, slow and fast corners and under mismatch and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of what is not met or not built yet.
+The project needs ngspice, the IHP SG13G2 PDK under $PDK_ROOT, Magic and Netgen (through signoff), Python 3 with numpy, scipy, matplotlib, pytest and klayout, the EDA Python in $PYTHON_EXE with klayout.db and gdstk for the layout, and the sign-off command `signoff`. signoff is the project's sign-off: it runs every bench at the typical, slow and fast corners and under mismatch, holds each figure to the specification, and checks the drawn core's DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of what is not met or not built yet.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | the SPICE subcircuits, one block a file |
+| layout | the core's drawing script, the extraction step and the project's own rule script |
 | benches | ngspice decks and the command benches that trim and measure the whole filter |
 | measure | measurement code (AC resonance and trim search, envelope, spectrum, noise, DAC step, start-up, netlist walk) |
 | tables | the ngspice decks and script of the sizing tables |

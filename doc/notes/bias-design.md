@@ -4,7 +4,7 @@ kq_bias holds two delta-VBE cores that share one start-up circuit. The q core se
 
 I = nf VT ln 8 / R,
 
-where the factor 8 is a ratio of current densities in npn13G2 devices of equal size. In the q core, R_P is 26 series units of rsil w=1u l=10u (2018 ohm at tt and 27 C), the unit of the gain stage's load, so that A_G = I3 RC/VT is a resistor ratio. In the f core, R_F is one rppd w=1u l=39u, so that the biquad's gm follows ln 8/R_F and the centre frequency depends on rppd and cmim only. I2 is tuned by the length of xrf alone.
+where the factor 8 is a ratio of current densities in npn13G2 devices of equal size. In the q core, R_P is 26 series units of rsil w=1u l=10u (2018 ohm at tt and 27 C), the unit of the gain stage's load, so that A_G = I3 RC/VT is a resistor ratio. In the f core, R_F is one rppd w=1u (its length is set in the cell, 38.75 um at present), so that the biquad's gm follows ln 8/R_F and the centre frequency depends on rppd and cmim only. I2 is tuned by the length of xrf alone.
 
 ## Circuit
 
@@ -12,7 +12,7 @@ Both cores have the same loop. The left branch carries I/2 into one npn13G2 (dio
 
 The q core's npn13G2 are Nx=10, and those of the f core Nx=2. RE/re is 0.0014 in the left device and 0.0002 in the others, so RE shifts I by about 0.06 %. The pmos mirror devices are long (L 5 um) and run at gm/ID 5.5, so a mirror offset enters I divided by ln 8 and multiplied by that low gm/ID, with little change over temperature.
 
-Every output is a cascoded sg13_hv_pmos pair on the core's own mirror and cascode lines. IB3 is two q units (1:1 with the right branch), and IB1 is one device of 59 um (20 uA at tt). IB2 is ten f cells, each a unit source with its own cascode. Cell 1 is always on, and the gates of cells 2 to 10 are joined to the mirror line by an sg13_hv_pmos switch when RANGE is high and tied to VCC when RANGE is low. The switches carry no DC current, and each cell keeps its own cascode in both ranges, so the ratio of 10 is a count of cells.
+Every output is a cascoded sg13_hv_pmos pair on the core's own mirror and cascode lines. IB3 is two q units (1:1 with the right branch), and IB1 is one device of 59 um (20 uA at tt). IB2 is ten f cells, each a unit source with its own cascode. Cell 1 is always on, and the gates of cells 2 to 10 are joined to the mirror line by an sg13_hv_pmos switch when RANGE is high and tied to VCC when RANGE is low. The switches carry no DC current, and each cell keeps its own cascode in both ranges. The nine switched cells are 8.46 um wide against 8 um for cell 1, so the current ratio of the ranges is 10.52. The extra 5.2 % makes up for the parasitic poles, which lower the 20 MHz range more than the 2 MHz range, and brings the ratio of the centre frequencies to 10.
 
 ## Start-up
 

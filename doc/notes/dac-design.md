@@ -1,16 +1,16 @@
 # Q trim DAC (kq_dac)
 
-kq_dac sets the gain stage's tail current from the 6-bit trim code. It mirrors the Q-path reference IB3 (I_ref, about 26.6 uA) into a fixed main current of 7 I_ref and adds 0 to 63 trim units of I_ref/36, so that
+kq_dac sets the gain stage's tail current from the 6-bit trim code. It mirrors the Q-path reference IB3 (I_ref, about 26.6 uA) into a fixed main current of 10.5 I_ref and adds 0 to 63 trim units of I_ref/24, so that
 
-2 I3 = 7 I_ref (1 + code/252).
+2 I3 = 10.5 I_ref (1 + code/252).
 
-One LSB is 1/252 of the code-0 current, 0.397 % of I3_0, and the 63 steps span 25.0 %. The ratio of 250 that the architecture asks for would need a reference of 35.7 mirror fingers, so the nearest whole number (36) is used.
+One LSB is 1/252 of the code-0 current, 0.397 % of I3_0, and the 63 steps span 25.0 %. The ratio of 250 that the architecture asks for would need a reference of 23.8 mirror fingers, so the nearest whole number (24) is used. The first cut had 36 reference fingers and a main current of 7 I_ref. The linearised loop needs 1.5 times the tail current, so the reference was cut to 24 fingers with the rest unchanged.
 
 ## Circuit
 
-Every mirror device is made of the same finger, sg13_hv_nmos w=1u l=12u, at 0.74 uA. The reference has 36 fingers, the main current source 252, and bit k has 2^k. Ratios between the reference, the main current and the trim bits are therefore exact finger counts, and they hold at every corner without any systematic step at the MSB. At 0.74 uA the finger runs at gm/ID 4.4 (VGS 1.05 V, VDSsat 0.37 V at tt). The kit's mismatch model then gives a unit sigma of about 1 % (7 mV um threshold term over 12 um², plus the current-factor and width terms), and the MSB transition, which involves all 63 units, has a differential non-linearity of about 0.08 LSB sigma.
+Every mirror device is made of the same finger, sg13_hv_nmos w=1u l=12u, at 1.1 uA. The reference has 24 fingers, the main current source 252, and bit k has 2^k. Ratios between the reference, the main current and the trim bits are therefore exact finger counts, and they hold at every corner without any systematic step at the MSB. At 1.1 uA the finger runs at gm/ID 4.2 (VGS 1.07 V, VDSsat 0.38 V at tt, from the sizing table). The kit's mismatch model then gives a unit sigma of about 1 % (7 mV um threshold term over 12 um², plus the current-factor and width terms), and the MSB transition, which involves all 63 units, has a differential non-linearity of about 0.08 LSB sigma.
 
-The reference is a wide-swing cascoded diode. IREF is the gate of the 36-finger device, and a cascode of 36 w=1u l=1u fingers sits between IREF and its drain, so the reference sees the same VDS as every output (0.65 to 0.82 V over corners). IREF stays between 0.98 and 1.12 V at 26.6 uA over the corners run. The cascode gate VCB comes from two mirror fingers (1.48 uA) turned round by an sg13_hv_pmos mirror into a w=1u l=30u diode at gm/ID 2.1 (VCB = 1.59 V at tt).
+The reference is a wide-swing cascoded diode. IREF is the gate of the 24-finger device, and a cascode of 24 w=1u l=1u fingers sits between IREF and its drain, so the reference sees the same VDS as every output (0.65 to 0.82 V over corners). With 36 fingers IREF stayed between 0.98 and 1.12 V at 26.6 uA over the corners run, and it sits somewhat higher with 24. The cascode gate VCB comes from two mirror fingers (2.2 uA) turned round by an sg13_hv_pmos mirror into a w=1u l=30u diode.
 
 Each bit has its own cascode (one w=1u l=1u finger per unit) and a steering pair of sg13_hv_nmos switches. The pair sends the bit current either to ITAIL or to VCC, so the sources and cascodes carry a constant current whatever the code. Two inverters per bit buffer the QTRIM pin and drive the pair rail to rail. The main current reaches ITAIL through its own cascode of 126 w=1u l=0.5u fingers. These have the W/L of the other cascode fingers at twice the current and half the drain area, which keeps the capacitance on the tail node low.
 
@@ -26,7 +26,7 @@ Each bit has its own cascode (one w=1u l=1u finger per unit) and a steering pair
 
 ## Performance
 
-The figures below are from the schematic with an ideal 26.6 uA reference into IREF in place of kq_bias. The step figures come from the dac testbench with the gain stage's tail held at VCC - 1.45 V.
+The figures below are from the schematic of the first cut (36 reference fingers) with an ideal 26.6 uA reference into IREF in place of kq_bias, and the tail held at VCC - 1.45 V. They were not repeated on the block alone after the change to 24 fingers. The dac bench gives 0.397 % for dac_step on the present block, as the sign-off run records.
 
 | Quantity | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
@@ -41,11 +41,11 @@ ITAIL/IREF at code 33 moves by at most 0.016 % from 3.0 to 3.6 V, with the tail 
 
 ## Supply current
 
-The inverters draw only leakage at rest, and the cascode bias draws 3.0 uA from VCC. A trim unit that is steered away from ITAIL draws its current from VCC, so the DAC's own supply current is 3.0 uA + (63 - code) x 0.74 uA. That is 49.5 uA at code 0, 26 uA at code 32 and 3.0 uA at code 63 (tt, 3.3 V).
+The inverters draw only leakage at rest, and the cascode bias draws 3.0 uA from VCC. A trim unit that is steered away from ITAIL draws its current from VCC, so the DAC's own supply current is the cascode bias plus (63 - code) units of 1.1 uA. With the first cut's 0.74 uA units that was 49.5 uA at code 0, 26 uA at code 32 and 3.0 uA at code 63 (tt, 3.3 V).
 
 ## Testbench
 
-benches/dac.sp feeds kq_dac from kq_bias (20 MHz range) with IB1 and IB2 into the core's diode loads. ITAIL is held at VCC - 1.45 V through a 0 V sense source. The six QTRIM pins are driven through 1 kohm from pulse sources with 20 ns edges, which step the code from 0 to 63 in one transient, 2 us per code after 10 us at code 0. ITAIL is sampled 100 ns before the end of each code and written to dac_codes.txt in the run folder as code and current. measure/dac.py reads that table and prints step_pct (the largest |I3(c+1) - I3(c)|/I3(c) in percent), lsb_pct (mean step over I3_0), span_pct and worst_code (the lower code of the largest step). A missing table, a garbled line, a missing or repeated code and a current that is not positive each stop it with an error. So does any current under 1 uA, which means a dead reference.
+benches/dac.sp feeds kq_dac from kq_bias (20 MHz range) with IB1 and IB2 into the core's diode loads. A whole klobiquad at code 32 on the 20 MHz range runs beside the DAC, and ITAIL is held at that filter's tail voltage through a 0 V sense source, so the held voltage follows the corner, supply, temperature and mismatch sample (the bench prints it as tail_v). The six QTRIM pins are driven through 1 kohm from pulse sources with 20 ns edges, which step the code from 0 to 63 in one transient, 2 us per code after 10 us at code 0. ITAIL is sampled 100 ns before the end of each code and written to dac_codes.txt in the run folder as code and current. measure/dac.py reads that table and prints step_pct (the largest |I3(c+1) - I3(c)|/I3(c) in percent), lsb_pct (mean step over I3_0), span_pct and worst_code (the lower code of the largest step). A missing table, a garbled line, a missing or repeated code and a current that is not positive each stop it with an error. So does any current under 1 uA, which means a dead reference.
 
 Note that step_pct is a ratio, so it does not see a reference current that is wrong but alive. The absolute tail current is judged by the rows of the core.
 
