@@ -16,7 +16,7 @@ The circuit is described in doc/design.md and its datasheet is doc/datasheet.md.
 
 ## Results
 
-The figures below come from `signoff run signoff/klobiquad.toml`, run by .ci/run in a clean clone of commit ea59516 (the spec check took 41 minutes on 8 cores). The filter core kq_core is simulated from its extraction (Magic, capacitance only, selft=0 put back on every npn13G2) in every row, and the bias and the trim DAC stay schematic, which is why signoff writes "on the schematic". Each row gives the worst value over the corners tt, slow_cold and fast_hot, their supply and temperature points and the mismatch samples. The model rows are not measured because the model is not built yet. The mismatch rows of Q are missed since the loop was linearised, and the overload and mode-change rows have no value at slow_cold, where ngspice finds no operating point for their plain decks. Every one of these is listed, with its reason, in signoff/pending. The drawn core's own configuration, signoff/kq_core.toml, passes DRC, LVS and extraction (area 146,846 um², supply power 5.49 mW at tt with the extracted core).
+The figures below come from `signoff run signoff/klobiquad.toml`, run by .ci/run in a clean clone of commit ea59516, a commit of a session whose hand-in was lost, whose cells, benches and configuration are those committed here as 4ae4fda (the spec check took 41 minutes on 8 cores). The filter core kq_core is simulated from its extraction (Magic, capacitance only, selft=0 put back on every npn13G2) in every row, and the bias and the trim DAC stay schematic, which is why signoff writes "on the schematic". Each row gives the worst value over the corners tt, slow_cold and fast_hot, their supply and temperature points and the mismatch samples. The model rows are not measured because the model is not built yet. The mismatch rows of Q are missed since the loop was linearised, and the overload and mode-change rows have no value at slow_cold, where ngspice finds no operating point for their plain decks. Every one of these is listed, with its reason, in signoff/pending. The drawn core's own configuration, signoff/kq_core.toml, passes DRC, LVS and extraction (area 146,846 um², supply power 5.49 mW at tt with the extracted core).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 klobiquad is a fully balanced, current-tunable Gm-C bandpass filter for the IF strip of a low-power radio on IHP SG13G2. A low-Q npn13G2 biquad in a shunt positive-feedback loop gives a loaded Q of 10 at 2 MHz or 20 MHz, selected by RANGE. A 6-bit code on QTRIM0 to QTRIM5 sets the gain stage current and so the Q. The design is described in doc/design.md.
 
-Unless a figure says otherwise, it comes from `signoff run signoff/klobiquad.toml` on commit ea59516, run by .ci/run in a clean clone, with the filter core simulated from its extracted layout (capacitance only) and the bias and the trim DAC as schematics.
+Unless a figure says otherwise, it comes from `signoff run signoff/klobiquad.toml` on commit ea59516 (the cells and configuration committed here as 4ae4fda), run by .ci/run in a clean clone, with the filter core simulated from its extracted layout (capacitance only) and the bias and the trim DAC as schematics.
 
 ## Operating conditions
 

@@ -32,3 +32,7 @@ A collector margin together with a strong kick cuts the failures from 31 to 8 of
 ## What was taken
 
 The collector margin (xrv_q, 22 kohm of rppd, and xrv_f, 113 kohm) and the strong 4u/1u kick were drawn with kit resistors, and the range switch was made a transmission gate. With that, the whole filter still found no operating point at ss, 3.0 V and -40 C, although the start-up bench, which ramps the supply in a transient, settles there to within 1 % of the hand values. The interactive benches therefore take the operating point from the start-up itself when the sets of rshunt and gmin all fail. They run the supply ramp as a transient from zero, give its end state as nodesets to a fresh load of the same deck (the same seed, so the same mismatch sample, which was checked), and solve the operating point from there. The Newton failure is still a property of the circuit and stays on the list of open items.
+
+## Sweep of 2026-12-24 (cells of commit 4ae4fda, schematic)
+
+A plain `op` of the whole filter from zero, at tt, ss with wcs passives and ff with bcs passives, -40, 27 and 85 C, 3.0 and 3.6 V, trim code 0 and 63, both ranges (72 points, seed 1, no mismatch, the sign-off's options reltol=1e-4 method=gear rshunt=1e12), run from a scratch script outside the repository. Every one of the 12 points at -40 C and 3.0 V failed or was solved only by ngspice's transient fallback, which the benches do not accept; the other 60 converged by dynamic gmin stepping. The failures are therefore not scattered but tied to cold and low supply, at every process corner. kq_bias alone, its outputs held at 1.0 V, converged at all 36 of its points. At the 12 failing points none of itl1=1000, gminsteps=100, rshunt=1e9, noopiter with more gmin steps, or source stepping alone helped; gmin=1e-10 moved three points to gmin or source stepping. What part of the core loses Newton at -40 C and 3.0 V was not found.

@@ -1,6 +1,6 @@
 # Core operating points at slow_cold and fast_hot
 
-The tables below were written by the optable bench (benches/optable.py), which ramps the supply from zero, runs the whole filter for 40 us at code 32 and then reads every device of the core with ngspice's show. They come from `signoff sim signoff/klobiquad.toml optable --corner slow_cold,fast_hot --schematic --samples 0` on the working tree of 2026-12-24 (commit ea59516), schematic, so that the devices keep their schematic names. The same bench on the extracted core gave the same least margins to within 0.1 mV, since extraction adds only capacitance.
+The tables below were written by the optable bench (benches/optable.py), which ramps the supply from zero, runs the whole filter for 40 us at code 32 and then reads every device of the core with ngspice's show. They come from `signoff sim signoff/klobiquad.toml optable --corner slow_cold,fast_hot --schematic --samples 0` on the working tree of 2026-12-24 (commit ea59516, the cells committed here as 4ae4fda), schematic, so that the devices keep their schematic names. The same bench on the extracted core gave the same least margins to within 0.1 mV, since extraction adds only capacitance.
 
 An npn counts as saturating once its base-collector junction is forward-biased by 0.4 V, so its margin is 0.4 V less VBC. A MOS's margin is VDS less VDSsat. The plan's headroom budgets are 0.35 V for every npn and 0.3 V for every sink, and a row marked short misses its budget.
 

@@ -1,0 +1,37 @@
+# Q under mismatch: where the spread comes from
+
+The rows q_trim_2m_mc, q_trim_20m_mc, q_held_2m_mc and q_held_20m_mc are missed since the loop was linearised (signoff/pending). This note records what was found on 2026-12-24 and what was tried.
+
+## The kit's mismatch model
+
+The kit's mismatch library for npn13G2 draws one factor `qarea = agauss(1, 0.1, 1)` for each instance and multiplies the whole transistor by it, whatever its Nx. Every npn13G2 instance therefore carries a 10 % (one sigma) area error, 2.5 mV of VBE, and only the number of instances, not their size, averages it. The MOS and resistor mismatch of the kit scales with area. Read in the kit's model files; an instance with `mm_ok=0` takes the nominal area, which was checked with a three-transistor deck (areas and collector currents printed).
+
+## Attribution
+
+Method: the schematic cells (the core as in commit 4ae4fda) copied to a scratch folder outside the repository, `mm_ok=0` put on every kit device except one group, the whole filter's AC run at tt, 27 C, 3.3 V, 2 MHz range, trim code held at 37 (the nominal trim), seeds 1 to 12 or 1 to 24. A run whose operating point came from ngspice's transient fallback was discarded, as the benches do. The figure is the rms change of 1/Q against the nominal run (f0 1.9542 MHz, Q 9.422), since 1/Q = (1 - L)/Q0 moves linearly with the loop gain L. These runs are not the sign-off's samples: the random draws follow the instance order, which differs from the extracted netlist's.
+
+| Devices that keep their mismatch | rms change of 1/Q | rms change of f0 |
+|---|---|---|
+| all | 0.070 (24 seeds; Q 3.6 to 153 at code 37) | 6.1 % |
+| g1 doublet (xq1*) | 0.055 | 0.03 % |
+| kq_bias, q core npn (I1, I3) | 0.057 | 0.03 % |
+| kq_bias, f core npn (I2) | 0.001 | 4.5 % |
+| kq_bias, MOS and resistors | 0.004 | 0.7 % |
+| g3 doublet | 0.002 | 1.8 % |
+| gain stage, adder, diodes, g2, DAC, rest of the core | 0.001 to 0.002 each | 0.1 % or less |
+
+Two single instances decide the Q spread:
+
+- The area-1 device of each g1 doublet half is one instance against four for the area-4 side, so the half's emitter ratio scatters by 11 % and its transconductance at balance, which goes as r/(1+r)^2 at r = 4, by about 7 %. g1 sets the loop gain but not f0. Alone, the area-1 device of one half gave 0.036 and the four area-4 devices together 0.015.
+- The q core's diode xq1_q is one instance against sixteen, so its delta-VBE (VT ln 8) scatters by 5 %, and I3, hence A_G = I3 RC / VT and the loop gain, with it.
+
+With Q0 = 0.70 and Q = 10 a relative error of the loop gain moves 1/Q by 1.33 times that error, and the trim (I3 from 1 to 1.25 times its code-0 value, nominal code near 37) corrects 1/Q by at most about +0.12 and -0.17. An rms of 0.07 leaves one sample in about six outside the trim, as the sign-off's five samples show (two outside). The first cut had plain pairs in g1, which have no first-order sensitivity to their areas.
+
+## Attempts
+
+1. g1's area-1 device drawn as five Nx=2 instances (the same emitter area): the g1 share fell from 0.055 to 0.039 (20 converged seeds), as the count of instances predicts. The operating point converged as before. Not taken yet, since alone it leaves the total near 0.06, and it changes the drawn core.
+2. The q core's xq1_q drawn as five Nx=2 (and as ten Nx=1) instances: the q core share fell from 0.057 to 0.028 (13 converged seeds), but Newton then finds no operating point of kq_bias, alone or in the filter, at most points, even at tt, 27 C and 3.3 V (18 of 24 points failed; kq_bias alone converged everywhere only with `noopiter`, the filter still failed at 29 of 72). Not taken.
+
+## Open
+
+Both changes together would bring the rms near 0.04, about three sigma inside the trim. What is missing is an operating point for a q core with several diode instances; the other ways of cutting the q core's spread (equal areas with an 8:1 current ratio, or a longer R_P at a lower current) cost supply current or many resistor units. A larger Q0 would lower every sensitivity by the factor (1/Q0 - 1/Q) but changes the plan's loop.
