@@ -30,7 +30,7 @@ With Q0 = 0.70 and Q = 10 a relative error of the loop gain moves 1/Q by 1.33 ti
 ## Attempts
 
 1. g1's area-1 device drawn as five Nx=2 instances (the same emitter area): the g1 share fell from 0.055 to 0.039 (20 converged seeds), as the count of instances predicts. The operating point converged as before. Not taken yet, since alone it leaves the total near 0.06, and it changes the drawn core.
-2. The q core's xq1_q drawn as five Nx=2 (and as ten Nx=1) instances: the q core share fell from 0.057 to 0.028 (13 converged seeds), but Newton then finds no operating point of kq_bias, alone or in the filter, at most points, even at tt, 27 C and 3.3 V (18 of 24 points failed; kq_bias alone converged everywhere only with `noopiter`, the filter still failed at 29 of 72). Not taken.
+2. The q core's xq1_q drawn as ten Nx=1 instances (with the f core's diode as two Nx=1 and g1 as in attempt 1): the q core share fell from 0.057 to 0.028 (13 of 24 seeds converged). Drawn as five Nx=2 instances alone, Newton found no operating point of the filter at 18 of 24 points at tt (-40, 27 and 85 C, 3.0 and 3.6 V, codes 0 and 63, both ranges), even at 27 C; kq_bias alone converged everywhere only with `noopiter`, and the filter with `noopiter` still failed at 29 of 72 points at tt, ss and ff. Not taken.
 
 ## Open
 
