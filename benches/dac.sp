@@ -2,9 +2,10 @@ klobiquad Q trim DAC, all 64 codes in one transient staircase
 
 .include cells/klobiquad.spice
 
-* The run starts from a 2 us supply ramp, since Newton finds no operating point of the whole
-* filter at ss, 3.0 V and -40 C, while the ramp starts from the trivial one at 0 V.
-vcc VCC 0 pwl(0 0 2u {vdd})
+* The run starts from a 4 us supply ramp, since Newton finds no operating point of the whole
+* filter at -40 C and 3.0 V, while the ramp starts from the trivial one at 0 V. A 2 us ramp
+* lost the timestep at ff, -40 C and 3.6 V with best-case passives.
+vcc VCC 0 pwl(0 0 4u {vdd})
 xbias VCC 0 RANGE IB1 IB2 IB3 kq_bias
 xdac VCC 0 IB3 ITAIL QTRIM0 QTRIM1 QTRIM2 QTRIM3 QTRIM4 QTRIM5 kq_dac
 

@@ -13,6 +13,7 @@ from measure.ac import MeasureError, read_ac, read_tran, resonance  # noqa: E402
 from measure.envelope import envelope_tau  # noqa: E402
 from measure.session import Session, SessionError  # noqa: E402
 from measure.trim import TrimError, search  # noqa: E402
+from measure.waves import read_named  # noqa: E402
 
 # phase of v(OUTP)-v(OUTN) over the input at f0 when the loop gain is under 1
 EXPECTED_PEAK_PHASE_DEG = 0.0
@@ -22,6 +23,8 @@ TRIM_VDD = 3.3
 INPUT_DROP = 0.95
 SOURCE_OHMS = "1k"
 EDGE = "2n"
+SWITCH_EDGE = "5n"
+BURST_CYCLES = 20
 
 RANGES = {"2m": (0, 2e6), "20m": (1, 20e6)}
 SWEEP_SPAN = (0.2, 5.0)
@@ -38,8 +41,15 @@ OPERATING_POINT_LADDER = (
     ("option rshunt=1e12 gmin=1e-11",),
     ("option rshunt=1e10 gmin=1e-12",),
 )
+# At -40 C and 3.0 V Newton finds no operating point from its own start at any process
+# corner (note on bias convergence), while a DC sweep of temperature from 27 C, where it
+# always converges, follows the solution down in steps of 1 C (steps of 13 C already lose it).
+# The sweep's end is given to a fresh load of the same deck (same seed, so the same sample)
+# as nodesets. It is skipped within a step of 27 C.
+ANCHOR_TEMP = 27
+TEMP_STEP = 1.0
 # The last resort is the start-up itself: a supply ramp in a transient from zero, whose end
-# is given to a fresh load of the same deck (same seed, so the same sample) as nodesets.
+# is given to the deck as nodesets in the same way.
 RAMP = "20u"
 RAMP_RUN = ("50n", "40u", "39.95u")
 OPERATING_POINT_FAILURE = re.compile(r"operating point|timestep too small|gmin stepping|source stepping",
@@ -91,6 +101,8 @@ def _source_chain(name, plus, minus, waves, first_ac):
     return lines
 
 
+# The burst is a tone from tdel and the same tone inverted from BURST_CYCLES periods later, in
+# series, so the two cancel after the burst with no B source.
 STIMULI = {
     "none": ([""], [""]),
     "step": (["pwl(0 0 {tdel} 0 {tdel+" + EDGE + "} {ain/2})"],
@@ -98,15 +110,31 @@ STIMULI = {
     "tone": (["sin(0 {ain/2} {fsig})"], ["sin(0 {-ain/2} {fsig})"]),
     "tones": (["sin(0 {ain/2} {fsig/2})", "sin(0 {ain/2} {fsig})", "sin(0 {ain/2} {2*fsig})"],
               ["sin(0 {-ain/2} {fsig/2})", "sin(0 {-ain/2} {fsig})", "sin(0 {-ain/2} {2*fsig})"]),
+    "burst": (["sin(0 {ain/2} {fsig} {tdel})", "sin(0 {-ain/2} {fsig} {tdel+" f"{BURST_CYCLES}" "/fsig})"],
+              ["sin(0 {-ain/2} {fsig} {tdel})", "sin(0 {ain/2} {fsig} {tdel+" f"{BURST_CYCLES}" "/fsig})"]),
 }
 
 
-def write_deck(run, stimulus, range_name, saves=(), input_drop=INPUT_DROP):
+def _pin_source(name, node, level, switch_at):
+    if switch_at is None:
+        return f"v{name} {node} 0 dc {{{level}*vdd}}"
+    before, after = f"{{{level}*vdd}}", f"{{{level}_after*vdd}}"
+    return f"v{name} {node} 0 pwl(0 {before} {{tswitch}} {before} {{tswitch+{SWITCH_EDGE}}} {after})"
+
+
+def write_deck(run, stimulus, range_name, saves=(), input_drop=INPUT_DROP, switch_at=None):
     """Testbench deck around klobiquad. input_drop is the input common mode below VCC in
-    volts, or the name of a parameter (starting at INPUT_DROP) that alterparam can move."""
+    volts, or the name of a parameter (starting at INPUT_DROP) that alterparam can move.
+    With switch_at in seconds, the range and trim pins move together at that time from rng
+    and b0 to b5 to rng_after and b0_after to b5_after, each pin in SWITCH_EDGE."""
     plus, minus = STIMULI[stimulus]
     level = RANGES[range_name][0]
     bits = " ".join(f"b{bit}=0" for bit in range(6))
+    if switch_at is None:
+        switch_parameters = []
+    else:
+        after_bits = " ".join(f"b{bit}_after=0" for bit in range(6))
+        switch_parameters = [f".param tswitch={switch_at:.9g} rng_after={level} {after_bits}"]
     if isinstance(input_drop, str):
         drop_parameter = [f".param {input_drop}={INPUT_DROP}"]
         common_mode = "vcm cm 0 dc {vdd-" + input_drop + "}"
@@ -120,6 +148,7 @@ def write_deck(run, stimulus, range_name, saves=(), input_drop=INPUT_DROP):
         f".include {run.top}",
         f".param rng={level} {bits}",
         ".param ain=0 fsig=1meg tdel=1u",
+        *switch_parameters,
         *drop_parameter,
         " ".join([".save v(outp) v(outn)", *saves]),
         "",
@@ -134,11 +163,11 @@ def write_deck(run, stimulus, range_name, saves=(), input_drop=INPUT_DROP):
         f"rsrcn srcn inn {SOURCE_OHMS}",
         "",
         "* range and trim pins",
-        "vrange rangesrc 0 dc {rng*vdd}",
+        _pin_source("range", "rangesrc", "rng", switch_at),
         f"rrange rangesrc range {SOURCE_OHMS}",
     ]
     for bit in range(6):
-        lines += [f"vq{bit} qsrc{bit} 0 dc {{b{bit}*vdd}}",
+        lines += [_pin_source(f"q{bit}", f"qsrc{bit}", f"b{bit}", switch_at),
                   f"rq{bit} qsrc{bit} qtrim{bit} {SOURCE_OHMS}"]
     lines += [
         "",
@@ -151,7 +180,8 @@ def write_deck(run, stimulus, range_name, saves=(), input_drop=INPUT_DROP):
         "cloadn outn 0 1p",
         ".end",
     ]
-    deck = run.folder / f"klobiquad_{range_name}_{stimulus}.cir"
+    switched = "" if switch_at is None else "_switched"
+    deck = run.folder / f"klobiquad_{range_name}_{stimulus}{switched}.cir"
     deck.write_text("\n".join(lines) + "\n")
     return deck
 
@@ -184,16 +214,50 @@ class Filterbench:
         # reset restores the deck's own .temp, so the temperature is set after it
         point = [*(f"alterparam {name}={value:.9g}" for name, value in values.items()),
                  "reset", f"option temp={temp:.9g}"]
-        for options in OPERATING_POINT_LADDER:
-            try:
-                return self.session.run(*point, *options, *commands)
-            except SessionError as error:
-                if not OPERATING_POINT_FAILURE.search(str(error)):
-                    raise
-                log(f"no operating point at code {code}, {temp:g} C, {vdd:g} V with "
-                    f"{' '.join(options)}; trying the next set")
+        first, *others = OPERATING_POINT_LADDER
+        where = f"code {code}, {temp:g} C, {vdd:g} V"
+        output = self._try(point, first, commands, where)
+        if output is None and abs(temp - ANCHOR_TEMP) >= TEMP_STEP and \
+                self._start_from_temperature(point, temp, where):
+            output = self._try(point, first, commands, where)
+        for options in others:
+            if output is not None:
+                return output
+            output = self._try(point, options, commands, where)
+        if output is not None:
+            return output
         self._start_from_ramp(point)
-        return self.session.run(*point, *OPERATING_POINT_LADDER[0], *commands)
+        return self.session.run(*point, *first, *commands)
+
+    def _try(self, point, options, commands, where):
+        """The analysis's output with one option set, or None when it finds no operating point."""
+        try:
+            return self.session.run(*point, *options, *commands)
+        except SessionError as error:
+            if not OPERATING_POINT_FAILURE.search(str(error)):
+                raise
+            log(f"no operating point at {where} with {' '.join(options)}")
+            return None
+
+    def _start_from_temperature(self, point, temp, where):
+        """Nodesets from a DC sweep of temperature from the anchor; False when the sweep fails."""
+        count = math.ceil(abs(temp - ANCHOR_TEMP) / TEMP_STEP)
+        step = (temp - ANCHOR_TEMP) / count
+        end = self.run.folder / "sweep_end.txt"
+        if end.exists():
+            end.unlink()
+        try:
+            self.session.run(*point, *OPERATING_POINT_LADDER[0], "save all", "set wr_vecnames",
+                             "set wr_singlescale", f"dc temp {ANCHOR_TEMP} {temp:.9g} {step:.9g}",
+                             f"wrdata {end} all", "delete all", "unset wr_vecnames", "unset wr_singlescale")
+        except SessionError as error:
+            if not OPERATING_POINT_FAILURE.search(str(error)):
+                raise
+            self.session.run("delete all", "unset wr_vecnames", "unset wr_singlescale")
+            log(f"the sweep of temperature from {ANCHOR_TEMP} C lost the solution at {where}")
+            return False
+        self._give_nodesets(end, "sweep", f"a sweep of temperature from {ANCHOR_TEMP} C in {count} steps")
+        return True
 
     def _start_from_ramp(self, point):
         step, stop, start = RAMP_RUN
@@ -203,25 +267,33 @@ class Filterbench:
         self.session.run("alterparam ramp0=0", *point, "save all", "set wr_vecnames", "set wr_singlescale",
                          f"tran {step} {stop} {start} uic", f"wrdata {end} all", "delete all",
                          "unset wr_vecnames", "unset wr_singlescale")
+        self._give_nodesets(end, "ramp", f"a {RAMP} supply ramp")
+
+    def _give_nodesets(self, end, kind, what):
+        """The last row of a wrdata file, given as nodesets to a fresh load of the deck."""
         rows = [line.split() for line in end.read_text().split("\n") if line.strip()] if end.is_file() else []
         if len(rows) < 2 or len(rows[0]) != len(rows[-1]):
-            raise BenchError(f"{end}: the supply-ramp transient wrote no usable end state")
-        nodesets = self.run.folder / "ramp_nodeset.inc"
-        nodesets.write_text("".join(f".nodeset v({name})={float(value):.9g}\n" for name, value in zip(rows[0], rows[-1])
-                                    if name != "time" and "#" not in name and "(" not in name))
-        deck = self.session.deck.with_name(self.session.deck.stem + "_ramp.cir")
+            raise BenchError(f"{end}: {what} wrote no usable end state")
+        nodesets = self.run.folder / f"{kind}_nodeset.inc"
+        # the scale (time or temperature) comes first and again among the vectors; branch
+        # currents and expressions are no nodes
+        scale = rows[0][0]
+        nodesets.write_text("".join(f".nodeset v({name})={float(value):.9g}\n"
+                                    for name, value in zip(rows[0], rows[-1])
+                                    if name != scale and "#" not in name and "(" not in name))
+        deck = self.session.deck.with_name(f"{self.session.deck.stem}_{kind}.cir")
         text = self.session.deck.read_text()
         if "\n.end\n" not in text:
             raise BenchError(f"{self.session.deck}: no .end line to put the nodesets before")
         deck.write_text(text.replace("\n.end\n", f"\n.include {nodesets}\n.end\n"))
-        log(f"operating point taken from the end of a {RAMP} supply ramp, given as nodesets to {deck.name}")
+        log(f"operating point taken from the end of {what}, given as nodesets to {deck.name}")
         self.session.run(f"source {deck}")
 
-    def ac(self, code, vdd, temp):
+    def ac(self, code, vdd, temp, **parameters):
         low, high = (factor * self.nominal for factor in SWEEP_SPAN)
         path = self.data_file("ac")
         self.solve(code, vdd, temp, ["destroy all", f"ac dec {SWEEP_POINTS_PER_DECADE} {low:.6g} {high:.6g}",
-                                     f"wrdata {path} v(outp)-v(outn)"])
+                                     f"wrdata {path} v(outp)-v(outn)"], **parameters)
         frequency, response = read_ac(path)
         return resonance(frequency, response, EXPECTED_PEAK_PHASE_DEG)
 
@@ -231,6 +303,19 @@ class Filterbench:
         self.solve(code, vdd, temp, ["destroy all", f"tran {step:.6g} {stop:.9g} {start:.9g} {step:.6g}",
                                      f"wrdata {path} v(outp)-v(outn)"], **parameters)
         return read_tran(path)
+
+    def record(self, code, vdd, temp, stop, max_step, path, columns, **parameters):
+        """A transient from zero with its expressions (columns, name to expression) written to
+        path under their names, as read_named reads them back."""
+        if path.exists():
+            path.unlink()
+        names = list(columns)
+        commands = ["destroy all", f"tran {max_step:.9g} {stop:.9g} 0 {max_step:.9g}",
+                    *(f"let {name} = {columns[name]}" for name in names),
+                    "set wr_singlescale", "set wr_vecnames", f"wrdata {path} {' '.join(names)}",
+                    "unset wr_vecnames", "unset wr_singlescale"]
+        self.solve(code, vdd, temp, commands, **parameters)
+        return read_named(path, names)
 
     def trim_and_hold(self, log):
         """The trimmed code, and the small-signal resonance with it held at the run's own point."""

@@ -1,13 +1,12 @@
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from measure import startup
 from measure.ac import MeasureError
 from measure.envelope import envelope_ratio
-from measure.waves import last_exit, read_info, read_named
+from measure.waves import last_exit, read_run
 
 DIRECTIONS = ("up", "down")
 COLUMNS = ("sense_q", "sense_f", "common", "diff", "start")
@@ -66,8 +65,7 @@ def main(environ=None):
     try:
         corner = startup.corner_from_environment(environ)
         for direction in DIRECTIONS:
-            info = read_info(Path(folder) / f"mode_change_{direction}.info", INFO_KEYS)
-            waves = read_named(Path(folder) / f"mode_change_{direction}.dat", COLUMNS)
+            info, (waves,) = read_run(folder, f"mode_change_{direction}", INFO_KEYS, COLUMNS)
             results[direction] = evaluate(waves, info, corner)
     except (MeasureError, startup.StartupError) as error:
         print(f"measure.mode_change: {error}", file=sys.stderr)

@@ -6,7 +6,7 @@ import numpy as np
 
 from measure.ac import MeasureError
 from measure.envelope import envelope_tau
-from measure.waves import last_exit, read_info, read_named
+from measure.waves import last_exit, read_run
 
 RANGES = ("20m", "2m")
 COLUMNS = ("diff", "common")
@@ -41,9 +41,7 @@ def recovery(burst, quiet, info):
 
 
 def measure_range(folder, name):
-    info = read_info(folder / f"overload_{name}.info", INFO_KEYS)
-    burst = read_named(folder / f"overload_{name}_burst.dat", COLUMNS)
-    quiet = read_named(folder / f"overload_{name}_quiet.dat", COLUMNS)
+    info, (burst, quiet) = read_run(folder, f"overload_{name}", INFO_KEYS, COLUMNS, ("_burst", "_quiet"))
     seconds = recovery(burst, quiet, info)
     return seconds, seconds / envelope_tau(info["f0_hz"])
 

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -50,6 +51,25 @@ def read_info(path, keys):
     if missing:
         raise MeasureError(f"{path.name}: missing {', '.join(missing)}")
     return values
+
+
+def write_info(path, values):
+    """Numbers as 'key value' lines, as read_info reads them back."""
+    lines = []
+    for key, value in values.items():
+        if key.split() != [key]:
+            raise MeasureError(f"{path}: key {key!r} must be one word")
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}: {key} is {value}")
+        lines.append(f"{key} {value:.12g}\n")
+    Path(path).write_text("".join(lines))
+
+
+def read_run(folder, stem, keys, columns, suffixes=("",)):
+    """The numbers of STEM.info, and the columns of STEM + suffix + .dat for each suffix."""
+    folder = Path(folder)
+    info = read_info(folder / f"{stem}.info", keys)
+    return info, [read_named(folder / f"{stem}{suffix}.dat", columns) for suffix in suffixes]
 
 
 def last_exit(time, deviation, band, start):

@@ -6,7 +6,7 @@ import pytest
 from measure import overload
 from measure.ac import MeasureError
 from measure.envelope import envelope_tau
-from measure.waves import last_exit
+from measure.waves import last_exit, read_info, write_info
 
 F0 = {"20m": 20e6, "2m": 2e6}
 START = 1e-6
@@ -183,3 +183,17 @@ def test_last_exit_interpolates_and_sees_no_excursion():
     assert last_exit(time, deviation, 2.0, 6.0) == 0.0
     with pytest.raises(MeasureError):
         last_exit(time, deviation, 2.0, 12.0)
+
+
+def test_information_written_is_read_back(tmp_path):
+    values = {"f0_hz": 19223312.7, "burst_start_s": 1e-6, "burst_cycles": 20}
+    write_info(tmp_path / "run.info", values)
+    assert read_info(tmp_path / "run.info", tuple(values)) == values
+
+
+def test_information_that_cannot_be_read_back_is_not_written(tmp_path):
+    with pytest.raises(MeasureError, match="f0_hz is nan"):
+        write_info(tmp_path / "run.info", {"burst_start_s": 1e-6, "f0_hz": math.nan})
+    with pytest.raises(MeasureError, match="one word"):
+        write_info(tmp_path / "run.info", {"f0 hz": 2e6})
+    assert not (tmp_path / "run.info").exists()

@@ -50,7 +50,7 @@ The hd3 benches print the Q at 20 mV peak output, scaled from the gain at that l
 
 ## Overload and range change
 
-After a 300 mV peak differential burst at f0 for 20 cycles, at code 32, the output comes back within 10 uV of a run without the burst, and its common mode within 1 mV, in 6.7 (tt) and 7.2 (fast_hot) envelope time constants of Q = 13 on the worse (20 MHz) range, 1.45 and 1.28 us. When RANGE is switched from 0 to 1 with the code changed, the f core's current dips to 22 % (tt) and 30 % (fast_hot) of its final value for a fraction of a microsecond, the shared start-up stays off (under 40 mV), and bias currents and output common mode settle within 1 % in 0.93 and 0.75 us. These figures come from `signoff sim` of the overload and mode_change benches on the working tree of 2026-12-24 with the extracted core before the last centring of f0. Neither bench finds an operating point at slow_cold, which is listed in signoff/pending.
+After a 300 mV peak differential burst at f0 for 20 cycles, at code 32, the output comes back within 10 uV of a run without the burst, and its common mode within 1 mV, in 6.13 to 6.98 envelope time constants of Q = 13 on the worse (20 MHz) range, 1.23 to 1.58 us, over tt, slow_cold and fast_hot. When RANGE is switched from 0 to 1 with the code changed, the f core's current dips to 12 to 30 % of its final value for a fraction of a microsecond, the shared start-up stays off (its node under 0.12 V, against the 0.3 V that the start-up gate row allows), and bias currents and output common mode settle within 1 % in 0.75 to 1.40 us, the longest at slow_cold. These figures come from `signoff sim` of the overload and mode_change benches at each corner with the extracted core, on the working tree of 2026-12-24 that was committed with them (note on the overload and mode-change benches).
 
 ## Dynamic range
 

@@ -36,3 +36,23 @@ The collector margin (xrv_q, 22 kohm of rppd, and xrv_f, 113 kohm) and the stron
 ## Sweep of 2026-12-24 (cells of commit 4ae4fda, schematic)
 
 A plain `op` of the whole filter from zero, at tt, ss with wcs passives and ff with bcs passives, -40, 27 and 85 C, 3.0 and 3.6 V, trim code 0 and 63, both ranges (72 points, seed 1, no mismatch, the sign-off's options reltol=1e-4 method=gear rshunt=1e12), run from a scratch script outside the repository. Every one of the 12 points at -40 C and 3.0 V failed or was solved only by ngspice's transient fallback, which the benches do not accept; the other 60 converged by dynamic gmin stepping. The failures are therefore not scattered but tied to cold and low supply, at every process corner. kq_bias alone, its outputs held at 1.0 V, converged at all 36 of its points. At the 12 failing points none of itl1=1000, gminsteps=100, rshunt=1e9, noopiter with more gmin steps, or source stepping alone helped; gmin=1e-10 moved three points to gmin or source stepping. What part of the core loses Newton at -40 C and 3.0 V was not found.
+
+## Continuation in temperature
+
+Runs by hand on the extracted core of commit b570998 at tt, 3.0 V and -40 C, code 32, 2 MHz range, no mismatch:
+
+| Circuit | Plain `op` from zero |
+|---|---|
+| whole filter | fails after gmin stepping, source stepping and the transient op, in about 25 s |
+| whole filter without the 22 dummy npn13G2 of the core | fails the same way |
+| whole filter with the start-up kicks xms_q and xms_f removed | fails the same way |
+| kq_bias and kq_dac, IB1 and IB2 into the core's diode loads | dynamic and true gmin stepping fail, source stepping converges |
+| kq_core and kq_dac fed by ideal sources at kq_bias's currents there (19.4, 2.13 and 26.4 uA) | converges by dynamic gmin stepping in 0.8 s |
+| whole filter, `dc temp 27 -40 -1` | converges at every step, in 5 s |
+| whole filter, the same sweep in steps of 6.7 C | converges |
+| whole filter, the same sweep in steps of 13.4 C or more | loses the solution at the first step |
+| whole filter, DC sweep of the supply from 0 V in steps of 50 or 10 mV (27 and -40 C, 3.0 and 3.3 V) | fails in all eight |
+
+ngspice's transient op with a supply ramp (`optran 1 1 1 50n 40u 20u` and `optran 0 0 0 50n 40u 20u`) failed too. The solution at -40 C is an ordinary one with every device in its intended region (q core: pg_q 1.97 V, pc_q 1.53 V, collectors d_q 0.99 V over bases at 0.76 V), so the trouble is Newton's path to it, which runs through kq_bias and depends on the load the core puts on it.
+
+Since then, when the first set of options fails, `Filterbench.solve` sweeps the temperature from 27 C to the run's own in steps of 1 C at the same code, range and supply, gives the sweep's last point as nodesets to a fresh load of the deck, and solves again. The other option sets and the supply ramp remain behind it. On `signoff sim signoff/klobiquad.toml ac_2m --corner slow_cold --samples 0` the two runs that needed it took 88 s each, against about 300 s with the supply ramp before, and the figures are those of the whole run that README cites, which took the ramp there (f0 1.5939 MHz at -40 C and 3.0 V, held Q 8.247 to 12.651).

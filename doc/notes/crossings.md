@@ -22,19 +22,20 @@ The AC benches also run the held-Q points (-40, 27 and 85 C at 3.0 and 3.6 V) at
 
 ## Results
 
-Schematic, cells of commit 0f25feb (the first cut, before the linearised loop and the drawn core), working tree of 2026-12-24, one `signoff sim` a corner on two cores, which took 20 minutes. Every row was met. The crossings have not yet been run on the linearised and drawn core.
+Extracted core with the schematic bias and DAC, cells of commit b570998, run on 2026-12-24 by `make crossings` (one `signoff sim`, 15 minutes on 8 cores). Every row was met at every crossing. The DAC bench stopped working at one crossing and was mended, as described below the table.
 
 | Corner | f0, 2 MHz range, corner / all points (MHz) | f0, 20 MHz range, corner / all points (MHz) | trim code, 2 / 20 MHz | held Q, 2 MHz | held Q, 20 MHz | start-up | dac_step | tail |
 |---|---|---|---|---|---|---|---|---|
-| ss_bcs_hot | 2.375 / 2.375 to 2.470 | 22.83 / 22.83 to 23.65 | 32 / 30 | 9.33 to 10.16 | 9.35 to 9.95 | 0 us | 0.3968 % | 1.729 V |
-| ff_wcs_cold | 1.664 / 1.587 to 1.664 | 15.86 / 15.21 to 15.86 | 40 / 35 | 8.36 to 11.44 | 8.69 to 10.95 | 0 us | 0.3966 % | 2.015 V |
-| ff_bcs_hot_low | 2.384 / 2.384 to 2.485 | 22.89 / 22.89 to 23.73 | 31 / 29 | 8.98 to 9.75 | 9.00 to 9.56 | 0 us | 0.3967 % | 1.729 V |
-| ss_wcs_hot | 1.580 / 1.580 to 1.654 | 15.18 / 15.18 to 15.80 | 40 / 35 | 8.33 to 11.38 | 8.65 to 10.90 | 0 us | 0.3968 % | 1.710 V |
-| ff_bcs_cold | 2.485 / 2.384 to 2.485 | 23.73 / 22.89 to 23.73 | 31 / 29 | 8.98 to 9.75 | 9.00 to 9.56 | 0 us | 0.3966 % | 2.027 V |
+| ss_bcs_hot | 2.318 / 2.318 to 2.412 | 23.24 / 23.24 to 24.14 | 33 / 30 | 8.97 to 10.02 | 9.06 to 9.66 | 0 us | 0.3968 % | 1.749 V |
+| ff_wcs_cold | 1.631 / 1.555 to 1.631 | 16.26 / 15.55 to 16.26 | 44 / 36 | 7.99 to 12.06 | 8.66 to 11.03 | 0 us | 0.3966 % | 2.028 V |
+| ff_bcs_hot_low | 2.327 / 2.327 to 2.426 | 23.29 / 23.29 to 24.22 | 33 / 30 | 9.00 to 10.06 | 9.09 to 9.69 | 0 us | 0.3967 % | 1.749 V |
+| ss_wcs_hot | 1.548 / 1.548 to 1.621 | 15.51 / 15.51 to 16.20 | 45 / 36 | 8.25 to 12.65 | 8.63 to 10.99 | 0 us | 0.3968 % | 1.730 V |
+| ff_bcs_cold | 2.426 / 2.327 to 2.426 | 24.22 / 23.29 to 24.22 | 33 / 30 | 9.00 to 10.06 | 9.09 to 9.69 | 0 us | 0.3967 % | 2.040 V |
 
-No block stopped working and no row was missed. The margins are small in two places, both set by the passives and temperature and hardly by the MOS process:
+The two crossings with best-case passives and fast MOS (ff_bcs_hot_low and ff_bcs_cold) give the same trim and the same held points, since they differ only in the corner's own temperature and supply.
 
-- the 20 MHz range at ss_wcs_hot sits at 15.18 MHz, 1.2 % over the 15 MHz limit;
-- the 2 MHz range at ff_bcs_cold sits at 2.485 MHz, 0.6 % under the 2.5 MHz limit.
+The DAC bench lost its timestep 1.1 us into its 2 us supply ramp at ff_bcs_cold (trouble reported in an npn of the reference filter's g2), so dac_step was not measured there. The ramp was lengthened to 4 us, which leaves 4 us for the bias before code 0 is sampled. The five crossings were run again with `signoff sim benches/crossings.toml dac` (3 minutes): ff_bcs_cold now gives 0.3967 % at a tail of 2.040 V, and the other four gave the same figures as with the 2 us ramp to four digits.
 
-The trimmed codes run from 29 to 40, and code 40 on the 2 MHz range with worst-case passives is the top of the band that the DAC was centred on.
+The margins of f0 are set by the passives and temperature and hardly by the MOS process. The 20 MHz range at ss_wcs_hot sits at 15.51 MHz, 3.4 % over its 15 MHz limit, and the 2 MHz range at ss_wcs_hot at 1.548 MHz, 3.2 % over its limit. The highest points, 2.426 and 24.22 MHz at ff_bcs_cold, lie 2.9 and 3.1 % under 2.5 and 25 MHz, so both ranges sit near the middle of the window. The held Q spans 7.99 to 12.65, inside the 7 to 13 rows, and the highest trimmed code is 45 (2 MHz range, ss_wcs_hot), 18 codes from the top.
+
+The first cut's core (commit 0f25feb, schematic) had met every row at the same crossings, with the 20 MHz range at ss_wcs_hot 1.2 % over its limit and the 2 MHz range at ff_bcs_cold 0.6 % under it.

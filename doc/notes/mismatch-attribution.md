@@ -35,3 +35,13 @@ With Q0 = 0.70 and Q = 10 a relative error of the loop gain moves 1/Q by 1.33 ti
 ## Open
 
 Both changes together would bring the rms near 0.04, about three sigma inside the trim. What is missing is an operating point for a q core with several diode instances; the other ways of cutting the q core's spread (equal areas with an 8:1 current ratio, or a longer R_P at a lower current) cost supply current or many resistor units. A larger Q0 would lower every sensitivity by the factor (1/Q0 - 1/Q) but changes the plan's loop.
+
+The continuation in temperature that the benches now use (note on bias convergence) does not rescue the split q core, because it needs Newton to converge at 27 C first. With xq1_q drawn as five Nx=2 instances in the extracted core of commit b570998, 2 MHz range, a plain `op` gave:
+
+| Run | Converged | Failed |
+|---|---|---|
+| code 32, 27 C, 3.3 V, tt without mismatch and samples 1 to 5 | samples 3, 4, 5 | no mismatch, samples 1, 2 |
+| code 0, no mismatch | none of the four tried | 27 C and -40 C, each at 3.0 and 3.3 V |
+| code 0, no mismatch, nodesets on pg_q and pg_f (VCC - 1.03 V and VCC - 1.0 V) | 27 C and 85 C, each at 3.3 and 3.6 V | 27 C and 85 C at 3.0 V, -40 C at 3.0, 3.3 and 3.6 V |
+
+A DC sweep of the supply from 0 V, in steps of 50 or 10 mV at 27 and -40 C and 3.0 and 3.3 V, reached the end in one of eight tries (27 C, 3.0 V, 50 mV steps). These were runs by hand, outside the repository.
