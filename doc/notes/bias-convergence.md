@@ -52,6 +52,7 @@ Runs by hand on the extracted core of commit b570998 at tt, 3.0 V and -40 C, cod
 | whole filter, the same sweep in steps of 6.7 C | converges |
 | whole filter, the same sweep in steps of 13.4 C or more | loses the solution at the first step |
 | whole filter, DC sweep of the supply from 0 V in steps of 50 or 10 mV (27 and -40 C, 3.0 and 3.3 V) | fails in all eight |
+| whole filter, 10 Mohm from each core's collector node (d_q, d_f) to ground or to its base node, as a test only | no change: still fails at -40 C and 3.0 V, and converges at 27 C (3.0 and 3.3 V) and at -40 C and 3.6 V as without them |
 
 ngspice's transient op with a supply ramp (`optran 1 1 1 50n 40u 20u` and `optran 0 0 0 50n 40u 20u`) failed too. The solution at -40 C is an ordinary one with every device in its intended region (q core: pg_q 1.97 V, pc_q 1.53 V, collectors d_q 0.99 V over bases at 0.76 V), so the trouble is Newton's path to it, which runs through kq_bias and depends on the load the core puts on it.
 

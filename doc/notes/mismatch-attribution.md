@@ -44,4 +44,4 @@ The continuation in temperature that the benches now use (note on bias convergen
 | code 0, no mismatch | none of the four tried | 27 C and -40 C, each at 3.0 and 3.3 V |
 | code 0, no mismatch, nodesets on pg_q and pg_f (VCC - 1.03 V and VCC - 1.0 V) | 27 C and 85 C, each at 3.3 and 3.6 V | 27 C and 85 C at 3.0 V, -40 C at 3.0, 3.3 and 3.6 V |
 
-A DC sweep of the supply from 0 V, in steps of 50 or 10 mV at 27 and -40 C and 3.0 and 3.3 V, reached the end in one of eight tries (27 C, 3.0 V, 50 mV steps). These were runs by hand, outside the repository.
+The same 10 Mohm test resistors on the collector nodes left the split q core failing at 27 C and 3.0 V and at -40 C (3.0 and 3.6 V), and at 27 C and 3.3 V with the resistors to ground. A DC sweep of the supply from 0 V, in steps of 50 or 10 mV at 27 and -40 C and 3.0 and 3.3 V, reached the end in one of eight tries (27 C, 3.0 V, 50 mV steps). These were runs by hand, outside the repository.
