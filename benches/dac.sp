@@ -13,13 +13,14 @@ xdac VCC 0 IB3 ITAIL QTRIM0 QTRIM1 QTRIM2 QTRIM3 QTRIM4 QTRIM5 kq_dac
 xmb1 IB1 IB1 0 0 sg13_hv_nmos w=10u l=2u ng=2 ad=4p as=4p pd=22u ps=22u
 xmb2 IB2 IB2 0 0 sg13_hv_nmos w=24u l=4u ng=2 ad=9.6p as=9.6p pd=50u ps=50u
 
-* The gain stage tail is held at the voltage of a whole filter running beside the DAC at code
-* 32, the middle of the trimmed codes, so it follows the corner and the sample. Across the codes
-* the real tail moves by VT ln 1.25 (6 mV at 27 C) more than this.
+* The gain stage tail is held at the voltage of a whole filter running beside the DAC, so it
+* follows the corner and the sample. The filter runs at code 0, whose loop gain is the lowest,
+* because at code 32 mismatch sample 7 at tt oscillates and rippled the tail by 4 mV. Across the
+* codes the real tail rises by up to VT ln 1.25 (6 mV at 27 C) over this.
 etail TAILSRC 0 xref.itail 0 1
 vsense TAILSRC ITAIL 0
 
-xref VCC 0 REFINP REFINN REFOUTP REFOUTN VCC 0 0 0 0 0 VCC klobiquad
+xref VCC 0 REFINP REFINN REFOUTP REFOUTN VCC 0 0 0 0 0 0 klobiquad
 brefcm REFCM 0 v = max(v(VCC) - 0.95, 0)
 rrefp REFCM REFINP 1k
 rrefn REFCM REFINN 1k
