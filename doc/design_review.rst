@@ -169,8 +169,8 @@ specification's.
        finger and a smaller part under the loop's control, which lowers the
        loop's gain and the capacitance on its gate line.
      - cm2_overshoot, a row of the project's own, now at most 15 %
-       (4.3 % worst, at fast_hot, on the extracted core in the run of commit
-       ea59516).
+       (4.3 % worst, at fast_hot, on the extracted core in the clean-clone
+       run of commit 08804d6).
    * - R14
      - No bench overdrove the input or changed RANGE or the code while the
        filter ran.
@@ -189,7 +189,8 @@ specification's.
      - minor
      - The bench runs a whole filter beside the DAC and holds the DAC's
        output at that filter's tail voltage, at the run's corner, supply,
-       temperature and sample.
+       temperature and sample. That filter runs at code 0, since at code 32
+       one mismatch sample oscillated and rippled the tail.
      - dac_step and dac_step_mc; the planted DAC fault is still caught.
    * - R17
      - The command benches rely on ngspice keeping the first definition of a

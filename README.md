@@ -16,12 +16,12 @@ The circuit is described in doc/design.md and its datasheet is doc/datasheet.md.
 
 ## Results
 
-The figures below come from `signoff run signoff/klobiquad.toml`, run by .ci/run in a clean clone of commit ea59516, a commit of a session whose hand-in was lost, whose cells, benches and configuration are those committed here as 4ae4fda (the spec check took 41 minutes on 8 cores). The filter core kq_core is simulated from its extraction (Magic, capacitance only, selft=0 put back on every npn13G2) in every row, and the bias and the trim DAC stay schematic, which is why signoff writes "on the schematic". Each row gives the worst value over the corners tt, slow_cold and fast_hot, their supply and temperature points and the mismatch samples. The model rows are not measured because the model is not built yet. The mismatch rows of Q are missed since the loop was linearised, and the overload and mode-change rows have no value at slow_cold, where ngspice finds no operating point for their plain decks. Every one of these is listed, with its reason, in signoff/pending. The drawn core's own configuration, signoff/kq_core.toml, passes DRC, LVS and extraction (area 146,846 um², supply power 5.49 mW at tt with the extracted core).
+The figures below come from `signoff run signoff/klobiquad.toml`, run by .ci/run in a clean clone of commit 08804d6 with an empty HOME. The whole of .ci/run took 21 minutes on 8 cores, of which the spec check took 1064 s. The filter core kq_core is simulated from its extraction (Magic, capacitance only, selft=0 put back on every npn13G2) in every row, and the bias and the trim DAC stay schematic, which is why signoff writes "on the schematic". Each row gives the worst value over the corners tt, slow_cold and fast_hot, their supply and temperature points and the mismatch samples. The model rows are not measured because the model is not built yet. The mismatch rows of Q are missed since the loop was linearised. Every one of these is listed, with its reason, in signoff/pending. The drawn core's own configuration, signoff/kq_core.toml, passes DRC, LVS and extraction (area 146,846 um², supply power 5.54 mW at tt with the extracted core, in the same run).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | whole filter, trimmed: output at f0 over output at f0/2 and 2 f0 for equal input tones, worse range | at least 18 | 22.673 | dB | tt | 22.673 | 22.673 | met on the schematic |
-| whole filter, trimmed: output at f0 over output at f0/2 and 2 f0 for equal input tones, worse range | at least 18 | 22.387 | dB | fast_hot | 22.387 | 23.99 | met on the schematic |
+| whole filter, trimmed: output at f0 over output at f0/2 and 2 f0 for equal input tones, worse range | at least 18 | 22.387 | dB | fast_hot | 22.387 | 23.994 | met on the schematic |
 | centre frequency, 2 MHz range | at least 1.5, at most 2.5 | 1.5939 | MHz | slow_cold | 1.5939 | 2.354 | met on the schematic |
 | centre frequency, 20 MHz range | at least 15, at most 25 | 16.055 | MHz | slow_cold | 16.055 | 23.426 | met on the schematic |
 | Q at the trim point, 2 MHz range | at least 8.5, at most 11.5 | 9.3309 |  | tt | 9.3309 | 9.6557 | met on the schematic |
@@ -41,12 +41,12 @@ The figures below come from `signoff run signoff/klobiquad.toml`, run by .ci/run
 | largest collector-emitter voltage of any npn13G2 in operation, at 3.6 V, against the kit's least BVCEO | at most 1.4 | 1.2099 | V | slow_cold vdd=3.6 | 1.1862 | 1.2099 | met on the schematic |
 | from the end of a 10 us supply ramp until bias currents and output common mode stay within 1% of their values at 100 us, each of which lies within 20% of its hand value at the corner | at most 20 | 0 | us | tt | 0 | 0 | met on the schematic |
 | largest step of I3 between adjacent trim codes, as a share of I3 | at most 0.5 | 0.39679 | % | slow_cold | 0.39671 | 0.39679 | met on the schematic |
-| largest step of I3 between adjacent trim codes under mismatch | at most 0.5 | 0.4218 | % | tt sample 7 | 0.39897 | 0.4218 | met on the schematic |
+| largest step of I3 between adjacent trim codes under mismatch | at most 0.5 | 0.41004 | % | tt sample 10 | 0.39897 | 0.41004 | met on the schematic |
 | Q at the trim point under mismatch, each sample trimmed, 2 MHz range | at least 8.5, at most 11.5 | 5.1851 |  | tt sample 2 | 5.1851 | 9.6288 | missed on the schematic |
 | Q at the trim point under mismatch, each sample trimmed, 20 MHz range | at least 8.5, at most 11.5 | 6.0457 |  | tt sample 2 | 6.0457 | 11.139 | missed on the schematic |
 | centre frequency, untrimmed, at the held-Q rows' temperatures and supplies, 2 MHz range | at least 1.5, at most 2.5 | 1.5481 | MHz | slow_cold temp=85 vdd=3.0 | 1.5481 | 2.4265 | met on the schematic |
 | centre frequency, untrimmed, at the held-Q rows' temperatures and supplies, 20 MHz range | at least 15, at most 25 | 15.515 | MHz | slow_cold temp=85 vdd=3.0 | 15.515 | 24.22 | met on the schematic |
-| centre frequency of the 20 MHz range over that of the 2 MHz range, both trimmed, within 1 % of 10 | at least 9.9, at most 10.1 | 10.074 |  | slow_cold | 9.9513 | 10.074 | met on the schematic |
+| centre frequency of the 20 MHz range over that of the 2 MHz range, both trimmed, within 1 % of 10 | at least 9.9, at most 10.1 | 10.073 |  | slow_cold | 9.9513 | 10.073 | met on the schematic |
 | node 2 common-mode loop: overshoot of its response to a common-mode current step, worse range | at most 15 | 4.3233 | % | fast_hot | 0.82467 | 4.3233 | met on the schematic |
 | Q with the trim code held under mismatch, each sample trimmed at 27 C and 3.3 V, 2 MHz range | at least 7, at most 13 | 4.9373 |  | tt temp=85 vdd=3.0 sample 2 | 4.9373 | 10.861 | missed on the schematic |
 | Q with the trim code held under mismatch, each sample trimmed at 27 C and 3.3 V, 20 MHz range | at least 7, at most 13 | 5.8217 |  | tt temp=85 vdd=3.0 sample 2 | 5.8217 | 12.018 | missed on the schematic |
@@ -56,9 +56,9 @@ The figures below come from `signoff run signoff/klobiquad.toml`, run by .ci/run
 | centre-frequency bias loop: settling of IB2 to 2 % after the injected step | at most 5 | 0.60908 | us | slow_cold | 0.57482 | 0.60908 | met on the schematic |
 | change of IB3 after a 100 mV supply step, against a 0.25 % share of loop-gain drift over 3.0 to 3.6 V | at most 0.05 | 0.00024662 | % | slow_cold | 0.0001779 | 0.00024662 | met on the schematic |
 | start-up kick gate once both cores run: the kick stays off | at most 0.3 | 0.014736 | V | fast_hot | 0.013418 | 0.014736 | met on the schematic |
-| after a 300 mV peak differential burst at f0 for 20 cycles at code 32, worse range: time until the output stays within 10 uV differential and 1 mV common mode of a run without the burst, in envelope time constants of Q = 13 | at most 12 |  |  |  |  |  | not measured |
-| RANGE switched from 0 to 1 and back, with the code moved between 35 and 31, while the filter runs: time until bias currents and output common mode stay within 1 % of their final values, worse direction | at most 20 |  | us |  |  |  | not measured |
-| after that switch, response to a 0.5 mV step, late envelope over early envelope, worse direction | at most 1 |  |  |  |  |  | not measured |
+| after a 300 mV peak differential burst at f0 for 20 cycles at code 32, worse range: time until the output stays within 10 uV differential and 1 mV common mode of a run without the burst, in envelope time constants of Q = 13 | at most 12 | 6.9799 |  | fast_hot | 6.1295 | 6.9799 | met on the schematic |
+| RANGE switched from 0 to 1 and back, with the code moved between 35 and 31, while the filter runs: time until bias currents and output common mode stay within 1 % of their final values, worse direction | at most 20 | 1.397 | us | slow_cold | 0.74932 | 1.397 | met on the schematic |
+| after that switch, response to a 0.5 mV step, late envelope over early envelope, worse direction | at most 1 | 0.0042563 |  | fast_hot | 0.0022877 | 0.0042563 | met on the schematic |
 
 The trim code and the range are static pins, so the IP has no clocked logic, and no logic bench, flow or logic fault applies.
 

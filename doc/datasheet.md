@@ -2,7 +2,7 @@
 
 klobiquad is a fully balanced, current-tunable Gm-C bandpass filter for the IF strip of a low-power radio on IHP SG13G2. A low-Q npn13G2 biquad in a shunt positive-feedback loop gives a loaded Q of 10 at 2 MHz or 20 MHz, selected by RANGE. A 6-bit code on QTRIM0 to QTRIM5 sets the gain stage current and so the Q. The design is described in doc/design.md.
 
-Unless a figure says otherwise, it comes from `signoff run signoff/klobiquad.toml` on commit ea59516 (the cells and configuration committed here as 4ae4fda), run by .ci/run in a clean clone, with the filter core simulated from its extracted layout (capacitance only) and the bias and the trim DAC as schematics.
+Unless a figure says otherwise, it comes from `signoff run signoff/klobiquad.toml` on commit 08804d6, run by .ci/run in a clean clone, with the filter core simulated from its extracted layout (capacitance only) and the bias and the trim DAC as schematics.
 
 ## Operating conditions
 
@@ -30,7 +30,7 @@ Min and max are over tt, slow_cold and fast_hot with the held-Q points of temper
 | centre frequency, untrimmed, at the corners' own points | 20 MHz | 16.06 | 19.22 | 23.43 | MHz |
 | centre frequency over temperature and supply | 2 MHz | 1.548 | | 2.427 | MHz |
 | centre frequency over temperature and supply | 20 MHz | 15.52 | | 24.22 | MHz |
-| ratio of the ranges' centre frequencies, trimmed | | 9.951 | | 10.074 | |
+| ratio of the ranges' centre frequencies, trimmed | | 9.951 | | 10.073 | |
 | Q at the trim point | 2 MHz | 9.33 | 9.33 | 9.66 | |
 | Q at the trim point | 20 MHz | 9.39 | 9.39 | 9.64 | |
 | Q with the code held, 3.0 to 3.6 V, -40 to 85 C | 2 MHz | 8.25 | | 12.65 | |
@@ -43,14 +43,14 @@ Min and max are over tt, slow_cold and fast_hot with the held-Q points of temper
 | largest npn13G2 collector-emitter voltage at 3.6 V | both | 1.186 | | 1.210 | V |
 | start-up after a 10 us supply ramp | both | | 0 | 0 | us |
 | largest trim step of I3 | | 0.397 | | 0.397 | % |
-| largest trim step of I3, 10 mismatch samples at tt | | 0.399 | | 0.422 | % |
+| largest trim step of I3, 10 mismatch samples at tt | | 0.399 | | 0.410 | % |
 | node 2 common-mode overshoot | both | 0.82 | | 4.32 | % |
 
 The hd3 benches print the Q at 20 mV peak output, scaled from the gain at that level, next to the small-signal Q. On the schematic (note on the linearised loop) it stays within 2 % of the small-signal Q at every corner. The same run gave 9.16 against 9.11 at fast_hot and 12.38 against 12.51 at slow_cold on the 20 MHz range with the extracted core.
 
 ## Overload and range change
 
-After a 300 mV peak differential burst at f0 for 20 cycles, at code 32, the output comes back within 10 uV of a run without the burst, and its common mode within 1 mV, in 6.13 to 6.98 envelope time constants of Q = 13 on the worse (20 MHz) range, 1.23 to 1.58 us, over tt, slow_cold and fast_hot. When RANGE is switched from 0 to 1 with the code changed, the f core's current dips to 12 to 30 % of its final value for a fraction of a microsecond, the shared start-up stays off (its node under 0.12 V, against the 0.3 V that the start-up gate row allows), and bias currents and output common mode settle within 1 % in 0.75 to 1.40 us, the longest at slow_cold. These figures come from `signoff sim` of the overload and mode_change benches at each corner with the extracted core, on the working tree of 2026-12-24 that was committed with them (note on the overload and mode-change benches).
+After a 300 mV peak differential burst at f0 for 20 cycles, at code 32, the output comes back within 10 uV of a run without the burst, and its common mode within 1 mV, in 6.13 (slow_cold) to 6.98 (fast_hot) envelope time constants of Q = 13 on the worse (20 MHz) range, 1.58 and 1.23 us. When RANGE is switched from 0 to 1 with the code changed, the f core's current dips to 12 to 30 % of its final value for a fraction of a microsecond, the shared start-up stays off (its node under 0.12 V, against the 0.3 V that the start-up gate row allows), and bias currents and output common mode settle within 1 % in 0.75 (fast_hot) to 1.40 us (slow_cold). A 0.5 mV step after the switch decays, with a late envelope at most 0.0043 of the early one. The note on the overload and mode-change benches holds the figures of each corner.
 
 ## Dynamic range
 

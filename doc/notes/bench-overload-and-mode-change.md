@@ -14,7 +14,7 @@ benches/mode_change.py starts on the 2 MHz range at code 35, then at 2 us moves 
 
 ## Results
 
-Extracted core with the schematic bias and DAC, working tree of 2026-12-24 on commit b570998 (the commit that turned the decks into command benches holds the same benches), `signoff sim signoff/klobiquad.toml overload mode_change --samples 0 -j 2`, one corner a run. At slow_cold every analysis took its operating point from the sweep of temperature (note on bias convergence).
+Extracted core with the schematic bias and DAC, working tree of 2026-12-24 on commit b570998 (the commit that turned the decks into command benches holds the same benches), `signoff sim signoff/klobiquad.toml overload mode_change --samples 0 -j 2`, one corner a run. The clean-clone run of commit 08804d6 gave the same figures. At slow_cold every analysis took its operating point from the sweep of temperature (note on bias convergence).
 
 | Corner | overload, 20 MHz | overload, 2 MHz | mode change settle, up | down | envelope ratio, worse | f core current after RANGE 0 to 1, lowest | start-up node, peak |
 |---|---|---|---|---|---|---|---|
