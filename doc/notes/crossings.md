@@ -34,7 +34,7 @@ Extracted core with the schematic bias and DAC, cells of commit b570998, run on 
 
 The two crossings with best-case passives and fast MOS (ff_bcs_hot_low and ff_bcs_cold) give the same trim and the same held points, since they differ only in the corner's own temperature and supply.
 
-The DAC bench lost its timestep 1.1 us into its 2 us supply ramp at ff_bcs_cold (trouble reported in an npn of the reference filter's g2), so dac_step was not measured there. The ramp was lengthened to 4 us, which leaves 4 us for the bias before code 0 is sampled. The five crossings were run again with `signoff sim benches/crossings.toml dac` (3 minutes): ff_bcs_cold now gives 0.3967 % at a tail of 2.040 V, and the other four gave the same figures as with the 2 us ramp to four digits.
+The DAC bench lost its timestep 1.1 us into its 2 us supply ramp at ff_bcs_cold (trouble reported in an npn of the reference filter's g2), so dac_step was not measured there. The ramp was lengthened to 4 us, which leaves 4 us for the bias before code 0 is sampled. The five crossings were run again with `signoff sim benches/crossings.toml dac` (3 minutes): ff_bcs_cold now gives 0.3967 % at a tail of 2.040 V, and the other four gave the same figures as with the 2 us ramp to four digits. After these runs the reference filter of the DAC bench was moved from code 32 to code 0 (note on the DAC bench load). At tt that left dac_step at 0.3967 %, and the crossings were not run again.
 
 The margins of f0 are set by the passives and temperature and hardly by the MOS process. The 20 MHz range at ss_wcs_hot sits at 15.51 MHz, 3.4 % over its 15 MHz limit, and the 2 MHz range at ss_wcs_hot at 1.548 MHz, 3.2 % over its limit. The highest points, 2.426 and 24.22 MHz at ff_bcs_cold, lie 2.9 and 3.1 % under 2.5 and 25 MHz, so both ranges sit near the middle of the window. The held Q spans 7.99 to 12.65, inside the 7 to 13 rows, and the highest trimmed code is 45 (2 MHz range, ss_wcs_hot), 18 codes from the top.
 
