@@ -182,7 +182,9 @@ specification's.
      - The held Q falls with temperature and uses most of the window.
      - minor
      - Not done. The held-Q rows are met, and the slope is listed as an open
-       design target in signoff/pending.
+       design target in signoff/pending. The note on held Q over temperature
+       splits it into a fall of Q0 at every corner and a loop gain that falls
+       with temperature on the 2 MHz range at slow_cold.
      - q_held_2m, q_held_20m and their mismatch rows.
    * - R16
      - The DAC bench held the gain-stage tail at VCC - 1.45 V at every corner.
