@@ -52,6 +52,7 @@ TEMP_STEP = 1.0
 # is given to the deck as nodesets in the same way.
 RAMP = "20u"
 RAMP_RUN = ("50n", "40u", "39.95u")
+WRITE_EVERY_NODE_AFTER = ("delete all", "unset wr_vecnames", "unset wr_singlescale")
 OPERATING_POINT_FAILURE = re.compile(r"operating point|timestep too small|gmin stepping|source stepping",
                                      re.IGNORECASE)
 
@@ -222,12 +223,12 @@ class Filterbench:
             output = self._try(point, first, commands, where)
         for options in others:
             if output is not None:
-                return output
+                break
             output = self._try(point, options, commands, where)
-        if output is not None:
-            return output
-        self._start_from_ramp(point)
-        return self.session.run(*point, *first, *commands)
+        if output is None:
+            self._start_from_ramp(point)
+            output = self.session.run(*point, *first, *commands)
+        return output
 
     def _try(self, point, options, commands, where):
         """The analysis's output with one option set, or None when it finds no operating point."""
@@ -247,13 +248,12 @@ class Filterbench:
         if end.exists():
             end.unlink()
         try:
-            self.session.run(*point, *OPERATING_POINT_LADDER[0], "save all", "set wr_vecnames",
-                             "set wr_singlescale", f"dc temp {ANCHOR_TEMP} {temp:.9g} {step:.9g}",
-                             f"wrdata {end} all", "delete all", "unset wr_vecnames", "unset wr_singlescale")
+            self._write_every_node(end, *point, *OPERATING_POINT_LADDER[0],
+                                   f"dc temp {ANCHOR_TEMP} {temp:.9g} {step:.9g}")
         except SessionError as error:
             if not OPERATING_POINT_FAILURE.search(str(error)):
                 raise
-            self.session.run("delete all", "unset wr_vecnames", "unset wr_singlescale")
+            self.session.run(*WRITE_EVERY_NODE_AFTER)
             log(f"the sweep of temperature from {ANCHOR_TEMP} C lost the solution at {where}")
             return False
         self._give_nodesets(end, "sweep", f"a sweep of temperature from {ANCHOR_TEMP} C in {count} steps")
@@ -264,10 +264,13 @@ class Filterbench:
         end = self.run.folder / "ramp_end.txt"
         if end.exists():
             end.unlink()
-        self.session.run("alterparam ramp0=0", *point, "save all", "set wr_vecnames", "set wr_singlescale",
-                         f"tran {step} {stop} {start} uic", f"wrdata {end} all", "delete all",
-                         "unset wr_vecnames", "unset wr_singlescale")
+        self._write_every_node(end, "alterparam ramp0=0", *point, f"tran {step} {stop} {start} uic")
         self._give_nodesets(end, "ramp", f"a {RAMP} supply ramp")
+
+    def _write_every_node(self, end, *commands):
+        """Commands ending in an analysis, whose every node is written to end, then unsaved."""
+        self.session.run(*commands[:-1], "save all", "set wr_vecnames", "set wr_singlescale", commands[-1],
+                         f"wrdata {end} all", *WRITE_EVERY_NODE_AFTER)
 
     def _give_nodesets(self, end, kind, what):
         """The last row of a wrdata file, given as nodesets to a fresh load of the deck."""
