@@ -19,3 +19,7 @@ The dynamic-range bench first ran .noise in a deck that saves only the outputs, 
 ## Integration band against the written sweep
 
 The noise sweep's limits are written with six significant digits, and the integration band was taken from the unrounded values, so the band fell a few parts per million outside the sweep and the integration refused it. The band is now rounded exactly as the command is written.
+
+## Scale of a temperature sweep taken as a node
+
+The end state of the supply ramp is given back as nodesets, and the first column of its wrdata file, the scale, was left out by its name, time. When the operating point was also taken from a sweep of temperature, that filter still named time, while a sweep's scale is named temp-sweep, so the scale was written as a nodeset on a node that does not exist. The scale is now taken as the first column of the file, whatever its name.

@@ -32,7 +32,7 @@ g2's larger current would have doubled the gain of the node 2 common-mode loop t
 
 ## Results
 
-Every figure below is from the schematic, made with `signoff sim signoff/klobiquad.toml BENCH --corner CORNER --samples 0` on the working tree of 2026-12-24. The dr_est, hd3 and optable runs were made with the cascode base 25 mV below VCC, one step before the final 30 mV. At 30 mV the optable bench gave 0.349 V (tt), 0.351 V (slow_cold) and 0.348 V (fast_hot) as the least npn margin on the 20 MHz range, in the run before the node 2 loads were widened, and cm2_step at slow_cold only converges with 30 mV (see the failures note). The VCE figures come from a copy of the vce bench that leaves out the dummy devices, whose collector and emitter are both on GND, on the same netlist. The first cut's figures are from the project's recorded runs.
+Every figure below is from the schematic, made with `signoff sim signoff/klobiquad.toml BENCH --corner CORNER --samples 0` on the working tree of 2026-12-24 that was later committed as 4ae4fda. The dr_est, hd3 and optable runs were made with the cascode base 25 mV below VCC, one step before the final 30 mV. At 30 mV the optable bench gave 0.349 V (tt), 0.351 V (slow_cold) and 0.348 V (fast_hot) as the least npn margin on the 20 MHz range, in the run before the node 2 loads were widened, and cm2_step at slow_cold only converges with 30 mV (see the failures note). The VCE figures come from a copy of the vce bench that leaves out the dummy devices, whose collector and emitter are both on GND, on the same netlist. The first cut's figures are from the project's recorded runs.
 
 | Figure | Bench | First cut | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -55,6 +55,21 @@ Every figure below is from the schematic, made with `signoff sim signoff/klobiqu
 | f0 at the corner's own point, 2 MHz range (MHz) | hd3_2m | | 2.010 | 1.666 | 2.469 |
 | f0 at the corner's own point, 20 MHz range (MHz) | hd3_20m | 18.82 at tt | 19.20 | 16.00 | 23.47 |
 | largest VCE of any npn13G2 at 3.6 V (V) | vce (copy) | 1.22 worst | 1.198 | 1.210 | 1.186 |
+
+### make dr on the drawn core
+
+`make dr` on commit 9081c61 ran dr_est_2m and dr_est_20m at tt, slow_cold and fast_hot with the extracted core and the schematic bias and DAC (4 min 17 s). The 1 % THD level is the output's peak at the input where THD reaches 1 %; the noise is the IP's own output noise over 0.1 to 10 f0.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| dynamic range estimate, 2 MHz range (dB) | 47.611 | 45.744 | 48.073 |
+| output at 1 % THD, 2 MHz range (mV peak) | 45.6 | 36.1 | 54.5 |
+| own output noise, 2 MHz range (uV rms) | 134 | 132 | 152 |
+| dynamic range estimate, 20 MHz range (dB) | 44.381 | 43.419 | 44.672 |
+| output at 1 % THD, 20 MHz range (mV peak) | 47.3 | 36.7 | 57.1 |
+| own output noise, 20 MHz range (uV rms) | 202 | 175 | 236 |
+
+These meet the issue's schematic floor of 41.5 dB at every corner on both ranges with 1.9 dB to spare at the worst (20 MHz, slow_cold). They are the transistor estimate, not the model's dr_2m and dr_20m rows, which wait for the model.
 
 ## Compression
 
