@@ -152,7 +152,9 @@ specification's.
      - dr_est_2m and dr_est_20m at tt, slow_cold and fast_hot (``make dr``),
        recorded in the note on the linearised loop: 47.4, 45.8 and 47.9 dB
        on the 2 MHz range and 44.2, 43.5 and 44.5 dB on the 20 MHz range
-       (schematic). dr_2m and dr_20m on the model stay pending.
+       (schematic); on the extracted core (``make dr`` on commit 9081c61)
+       47.6, 45.7 and 48.1 dB and 44.4, 43.4 and 44.7 dB. dr_2m and dr_20m
+       on the model stay pending.
    * - R12
      - f0 had almost no margin at the ends of temperature and supply, where
        no row looked.
@@ -211,8 +213,9 @@ specification's.
        the gain pair.
      - minor
      - The cascode base is 30 mV under VCC and the node-2 loads are wider.
-       The gain pair still keeps only 0.28 to 0.31 V of the 0.35 V budget on
-       the 2 MHz range, listed in signoff/pending.
+       The gain pair still keeps only 0.27 to 0.30 V of the 0.35 V budget on
+       the 2 MHz range (optable, schematic, commit ea59516 as committed in
+       4ae4fda), listed in signoff/pending.
      - The optable bench, whose tables at slow_cold and fast_hot are in the
        note on operating points.
    * - R20

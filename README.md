@@ -16,7 +16,7 @@ The circuit is described in doc/design.md and its datasheet is doc/datasheet.md.
 
 ## Results
 
-The figures below come from `signoff run signoff/klobiquad.toml`, run by .ci/run in a clean clone of commit 08804d6 with an empty HOME. The whole of .ci/run took 21 minutes on 8 cores, of which the spec check took 1064 s. The filter core kq_core is simulated from its extraction (Magic, capacitance only, selft=0 put back on every npn13G2) in every row, and the bias and the trim DAC stay schematic, which is why signoff writes "on the schematic". Each row gives the worst value over the corners tt, slow_cold and fast_hot, their supply and temperature points and the mismatch samples. The model rows are not measured because the model is not built yet. The mismatch rows of Q are missed since the loop was linearised. Every one of these is listed, with its reason, in signoff/pending. The drawn core's own configuration, signoff/kq_core.toml, passes DRC, LVS and extraction (area 146,846 um², supply power 5.54 mW at tt with the extracted core, in the same run).
+The figures below come from `signoff run signoff/klobiquad.toml`, run by .ci/run in a clean clone of commit 08804d6 with an empty HOME. The whole of .ci/run took 21 minutes on 8 cores, of which the spec check took 1064 s. The clean-clone run of commit cc742f3 (.ci/run 19 min 35 s, spec check 974 s) gave the same table, figure for figure. The filter core kq_core is simulated from its extraction (Magic, capacitance only, selft=0 put back on every npn13G2) in every row, and the bias and the trim DAC stay schematic, which is why signoff writes "on the schematic". Each row gives the worst value over the corners tt, slow_cold and fast_hot, their supply and temperature points and the mismatch samples. The model rows are not measured because the model is not built yet. The mismatch rows of Q are missed since the loop was linearised. Every one of these is listed, with its reason, in signoff/pending. The drawn core's own configuration, signoff/kq_core.toml, passes DRC, LVS and extraction (area 146,846 um², supply power 5.54 mW at tt with the extracted core, in the same run).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
