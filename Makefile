@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/klobiquad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tables test rules extract signoff check demo dr crossings plots layout clean
+.PHONY: all deps tables test rules extract signoff check demo model dr crossings plots layout clean
 
 all: tables
 
@@ -33,8 +33,11 @@ check: deps tables layout test rules extract signoff
 demo: deps extract
 	signoff sim $(CONFIG) func --corner tt
 
+model: deps extract
+	signoff sim $(CONFIG) model --corner tt --samples 0
+
 dr: deps extract
-	signoff sim $(CONFIG) dr_est_2m dr_est_20m --corner tt,slow_cold,fast_hot
+	signoff sim $(CONFIG) model_check_2m model_check_20m --corner tt,slow_cold,fast_hot --samples 0
 
 CROSSINGS := ss_bcs_hot,ff_wcs_cold,ff_bcs_hot_low,ss_wcs_hot,ff_bcs_cold
 

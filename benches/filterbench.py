@@ -9,8 +9,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure.ac import MeasureError, read_ac, read_tran, resonance  # noqa: E402
+from measure.ac import MeasureError, read_ac, read_tran, read_wrdata, resonance  # noqa: E402
 from measure.envelope import envelope_tau  # noqa: E402
+from measure.noise import integrated_rms, source_rms  # noqa: E402
 from measure.session import Session, SessionError  # noqa: E402
 from measure.trim import TrimError, search  # noqa: E402
 from measure.waves import read_named  # noqa: E402
@@ -29,6 +30,10 @@ BURST_CYCLES = 20
 RANGES = {"2m": (0, 2e6), "20m": (1, 20e6)}
 SWEEP_SPAN = (0.2, 5.0)
 SWEEP_POINTS_PER_DECADE = 200
+NOISE_BAND = (0.1, 10.0)
+NOISE_POINTS_PER_DECADE = 50
+# both source resistors, 1 kohm a side
+SOURCE_NOISE_OHMS = 2e3
 SETTLE_TAUS = 6
 TRAN_POINTS_PER_PERIOD = 20
 
@@ -59,6 +64,23 @@ OPERATING_POINT_FAILURE = re.compile(r"operating point|timestep too small|gmin s
 
 class BenchError(Exception):
     pass
+
+
+@dataclass
+class Noise:
+    low: float
+    high: float
+    frequency: object
+    density: object
+    gain: object
+
+    def split(self, kelvin):
+        """rms output noise over the band: the filter's own and the source resistors' share."""
+        total = integrated_rms(self.frequency, self.density, self.low, self.high)
+        source = source_rms(self.frequency, self.gain, SOURCE_NOISE_OHMS, kelvin, self.low, self.high)
+        if source >= total:
+            raise BenchError(f"source noise {source:.4g} V is not below the total {total:.4g} V")
+        return math.sqrt(total ** 2 - source ** 2), source
 
 
 @dataclass
@@ -123,6 +145,25 @@ def _pin_source(name, node, level, switch_at):
     return f"v{name} {node} 0 pwl(0 {before} {{tswitch}} {before} {{tswitch+{SWITCH_EDGE}}} {after})"
 
 
+SUPPLY = ("vcc vcc 0 dc {vdd} pwl(0 {vdd*ramp0} " + RAMP + " {vdd})", ".param ramp0=1")
+LOAD = ("* 20 kohm differential load returned to the output common mode",
+        "rloadp outp ocm 10k", "rloadn ocm outn 10k", "cloadp outp 0 1p", "cloadn outn 0 1p")
+
+
+def pin_parameters(range_name):
+    bits = " ".join(f"b{bit}=0" for bit in range(6))
+    return f".param rng={RANGES[range_name][0]} {bits}"
+
+
+def pin_sources(switch_at=None):
+    lines = ["* range and trim pins", _pin_source("range", "rangesrc", "rng", switch_at),
+             f"rrange rangesrc range {SOURCE_OHMS}"]
+    for bit in range(6):
+        lines += [_pin_source(f"q{bit}", f"qsrc{bit}", f"b{bit}", switch_at),
+                  f"rq{bit} qsrc{bit} qtrim{bit} {SOURCE_OHMS}"]
+    return lines
+
+
 def write_deck(run, stimulus, range_name, saves=(), input_drop=INPUT_DROP, switch_at=None):
     """Testbench deck around klobiquad. input_drop is the input common mode below VCC in
     volts, or the name of a parameter (starting at INPUT_DROP) that alterparam can move.
@@ -130,7 +171,6 @@ def write_deck(run, stimulus, range_name, saves=(), input_drop=INPUT_DROP, switc
     and b0 to b5 to rng_after and b0_after to b5_after, each pin in SWITCH_EDGE."""
     plus, minus = STIMULI[stimulus]
     level = RANGES[range_name][0]
-    bits = " ".join(f"b{bit}=0" for bit in range(6))
     if switch_at is None:
         switch_parameters = []
     else:
@@ -147,14 +187,13 @@ def write_deck(run, stimulus, range_name, saves=(), input_drop=INPUT_DROP, switc
         f".include {run.header}",
         f".include {run.netlist}",
         f".include {run.top}",
-        f".param rng={level} {bits}",
+        pin_parameters(range_name),
         ".param ain=0 fsig=1meg tdel=1u",
         *switch_parameters,
         *drop_parameter,
         " ".join([".save v(outp) v(outn)", *saves]),
         "",
-        "vcc vcc 0 dc {vdd} pwl(0 {vdd*ramp0} " + RAMP + " {vdd})",
-        ".param ramp0=1",
+        *SUPPLY,
         "",
         "* input from the driving stage",
         common_mode,
@@ -163,22 +202,11 @@ def write_deck(run, stimulus, range_name, saves=(), input_drop=INPUT_DROP, switc
         f"rsrcp srcp inp {SOURCE_OHMS}",
         f"rsrcn srcn inn {SOURCE_OHMS}",
         "",
-        "* range and trim pins",
-        _pin_source("range", "rangesrc", "rng", switch_at),
-        f"rrange rangesrc range {SOURCE_OHMS}",
-    ]
-    for bit in range(6):
-        lines += [_pin_source(f"q{bit}", f"qsrc{bit}", f"b{bit}", switch_at),
-                  f"rq{bit} qsrc{bit} qtrim{bit} {SOURCE_OHMS}"]
-    lines += [
+        *pin_sources(switch_at),
         "",
         "xdut vcc 0 inp inn outp outn range qtrim0 qtrim1 qtrim2 qtrim3 qtrim4 qtrim5 klobiquad",
         "",
-        "* 20 kohm differential load returned to the output common mode",
-        "rloadp outp ocm 10k",
-        "rloadn ocm outn 10k",
-        "cloadp outp 0 1p",
-        "cloadn outn 0 1p",
+        *LOAD,
         ".end",
     ]
     switched = "" if switch_at is None else "_switched"
@@ -299,6 +327,26 @@ class Filterbench:
                                      f"wrdata {path} v(outp)-v(outn)"], **parameters)
         frequency, response = read_ac(path)
         return resonance(frequency, response, EXPECTED_PEAK_PHASE_DEG)
+
+    def noise(self, code, vdd, temp, f0):
+        """Output noise density over NOISE_BAND about f0 (onoise_spectrum of noise1) and the
+        gain from the input source on the same grid. Run it last, since it leaves save all set."""
+        # rounded as the command is written, so the integration band and the sweep agree
+        low, high = (float(f"{factor * f0:.6g}") for factor in NOISE_BAND)
+        noise_path, gain_path = self.data_file("noise"), self.data_file("gain")
+        self.solve(code, vdd, temp,
+                   ["destroy all", "save all",
+                    f"noise v(outp,outn) vinp0 dec {NOISE_POINTS_PER_DECADE} {low:.6g} {high:.6g}",
+                    "setplot noise1", f"wrdata {noise_path} onoise_spectrum"])
+        self.solve(code, vdd, temp,
+                   ["destroy all", f"ac dec {NOISE_POINTS_PER_DECADE} {low:.6g} {high:.6g}",
+                    f"wrdata {gain_path} v(outp)-v(outn)"])
+        spectrum = read_wrdata(noise_path, 2)
+        frequency, gain = read_ac(gain_path)
+        if spectrum.shape[0] != frequency.size or \
+                any(abs(a / b - 1) > 1e-9 for a, b in zip(spectrum[:, 0], frequency)):
+            raise BenchError(f"{noise_path.name} and {gain_path.name} are not on one frequency grid")
+        return Noise(low, high, frequency, spectrum[:, 1], gain)
 
     def tran(self, code, vdd, temp, stop, start, f_highest, **parameters):
         step = 1.0 / (TRAN_POINTS_PER_PERIOD * f_highest)

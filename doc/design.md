@@ -24,6 +24,28 @@ The optable bench writes every core device's margin to saturation at the end of 
 
 kq_bias holds two ΔVBE cores with N = 8 in current density. The Q path's resistor is rsil (26 units of w = 1 um, l = 10 um), and gives IB3 = nf VT ln 8/R_P and IB1. The centre-frequency path uses rppd, whose temperature coefficient is about 170 ppm/K, so that gm = ln 8/(4 R_F) and f0 follows rppd and cmim alone. IB2 is made of ten cells, nine of which RANGE switches. The switched cells are 5.75 % wider than the fixed one, which brings the ratio of the centre frequencies to 10 against the parasitic poles. The cores share one start-up circuit. kq_dac sinks the gain stage tail 2 I3 = 10.5 I_ref (1 + code/252) from unit sg13_hv_nmos fingers, with current steering and a cascode on every bit.
 
+## Model
+
+model/ holds the filter as the loop's equations, with every term taken from block runs at the run's own corner by the model bench (benches/model.py). The bench trims the whole filter, holds the code and writes every node of its operating point and the whole filter's output noise. It then runs kq_core_open, the schematic of kq_core copied line for line with the biquad's inputs moved from the adder's outputs onto held nets. The block runs use the schematic because the extracted core is flat, so its biquad cannot be parted from the adder. The wire capacitance that the run's netlist puts on node 1 and node 2 is added to the node capacitances instead, and every whole-filter run (trim, AC, operating point and noise) is on the run's own netlist, which in the sign-off holds the extracted core. The inputs and the biquad's inputs are held at their operating point on each side, and so are the bias outputs IB1, IB2 and IB3, which gives every tail mirror and the DAC the current that kq_bias gives them in the filter. kq_bias itself is left out of this deck, because Newton finds no operating point of it from zero at -40 C. Node 1 and node 2 are each driven by one floating source, so that their common mode is left to the circuit as it is in the filter. Each DC sweep runs from the operating point outward in two halves.
+
+| Term | Meaning | Source |
+|---|---|---|
+| g1, g3, g2, gain, adder | transfer curves of the stages | DC sweeps of the held drives about the operating point |
+| g_d, g_o | conductance of node 1 (the diode loads) and of node 2 | slopes of the load curves |
+| s_g1, s_g2, s_g3, A_G, A_D | small-signal slopes | cubic through the seven points nearest the operating point |
+| RE/re | shortfall of each pair's slope against an ideal pair or 1:4 doublet of its own current limit, which holds the emitter and base resistance | curves of g1, g3 and g2 |
+| lags | excess phase of g1, g3, g2 and the gain stage at f0 against f0/20, as a first-order lag | AC runs of the held drives |
+| C1, C2 | node capacitances at f0, plus the wire capacitance that the extracted netlist puts on each node | AC runs and the netlist |
+| A_G against code | gain stage slope at codes 0, 63 and the trimmed code | short DC sweeps |
+
+From these, ω0² = (g_d g_o − s_g2 s_g3)/(C1 C2), Q0 = ω0/(g_d/C1 + g_o/C2), a1 = s_g1/g_d, the loop gain is L = A_D a1 A_G, and Q = Q0/(1 − L). The model's Q and f0 are read from the peak of the loop's linear response with every lag as a state of its own, and Q0/(1 − L) is printed beside them.
+
+The large-signal part drives the loop at the model's f0 and solves it in time (DOP853) through the measured curves and the node capacitances, for six envelope time constants and then nine periods. THD is read from harmonics 2 to 5 over the last eight periods. The input is stepped by 1.4 from the level that gives 10 mV at the output, and then bisected to 0.1 % on the level at which THD passes 1 %. Lags under 0.05 rad at f0 are taken as static in the time solve, where they only make it stiff (note on model failures). DC curves alone would read the level about 3.6 dB high, because the diodes' logarithm cancels the tanh of g2 and the gain stage at DC. The time solve keeps the node capacitances between them.
+
+The noise is the whole filter's .noise run at the trimmed code and the run's corner, integrated from 0.1 to 10 f0. The source resistors' share (2 kohm in all) is taken out in power through the filter's own gain and printed beside it. The dynamic range is the output level of 1 % THD, as rms, over that noise.
+
+The agreement benches (benches/model_check.py, one for each range) rerun the model's block runs, then sweep a tone at f0 through transient runs of the whole filter at the same code until THD passes 1 %, and integrate a .noise run of their own. Because the model's noise is itself a transistor .noise run, its row checks the hand-off (band, code, corner and source share) rather than a prediction.
+
 ## Departures from the architecture
 
 | Architecture | This design | Reason |

@@ -69,7 +69,7 @@ Every figure below is from the schematic, made with `signoff sim signoff/klobiqu
 | output at 1 % THD, 20 MHz range (mV peak) | 47.3 | 36.7 | 57.1 |
 | own output noise, 20 MHz range (uV rms) | 202 | 175 | 236 |
 
-These meet the issue's schematic floor of 41.5 dB at every corner on both ranges with 1.9 dB to spare at the worst (20 MHz, slow_cold). They are the transistor estimate, not the model's dr_2m and dr_20m rows, which wait for the model.
+These meet the schematic floor of 41.5 dB that the design review set (R11) at every corner on both ranges with 1.9 dB to spare at the worst (20 MHz, slow_cold). They are the transistor estimate, not the model's dr_2m and dr_20m rows, which wait for the model.
 
 ## Compression
 
