@@ -34,9 +34,10 @@ configuration unless marked as the project's own.
      - Linearised stages, C1 of 12 pF, a noise budget at the summing node and
        every pair's nonlinearity in the model. The first cut keeps plain pairs
        (see the datasheet) and measures the dynamic range from the schematic.
-     - dr_2m and dr_20m on the model (pending until the model exists). The
-       schematic estimate at tt by ``make dr`` gives 41.5 dB on the 2 MHz range
-       and 37.8 dB on the 20 MHz range, with 1 % THD at about 22 mV peak.
+     - dr_2m and dr_20m on the model, met at every corner on the extracted
+       core (datasheet). The first cut's schematic estimate at tt gave
+       41.5 dB on the 2 MHz range and 37.8 dB on the 20 MHz range, with 1 %
+       THD at about 22 mV peak.
    * - R3
      - A load of 10 kohm per side returned to ground draws 0.24 mA per side
        and takes the power from 5.0 to 6.6 mW.
@@ -149,12 +150,13 @@ specification's.
        and capacitor ratios). The gain stage runs at 1.5 times the current
        with 5 rsil units in place of 6, which lowers its noise at the same
        A_G.
-     - dr_est_2m and dr_est_20m at tt, slow_cold and fast_hot (``make dr``),
-       recorded in the note on the linearised loop: 47.4, 45.8 and 47.9 dB
-       on the 2 MHz range and 44.2, 43.5 and 44.5 dB on the 20 MHz range
-       (schematic); on the extracted core (``make dr`` on commit 9081c61)
-       47.6, 45.7 and 48.1 dB and 44.4, 43.4 and 44.7 dB. dr_2m and dr_20m
-       on the model stay pending.
+     - dr_2m and dr_20m on the model, met at every corner (datasheet).
+       Before the model, the transistor estimate (benches dr_est_2m and
+       dr_est_20m, since replaced by the agreement benches) gave 47.4, 45.8
+       and 47.9 dB on the 2 MHz range and 44.2, 43.5 and 44.5 dB on the
+       20 MHz range at tt, slow_cold and fast_hot (schematic, note on the
+       linearised loop), and 47.6, 45.7 and 48.1 dB and 44.4, 43.4 and
+       44.7 dB on the extracted core (commit 9081c61).
    * - R12
      - f0 had almost no margin at the ends of temperature and supply, where
        no row looked.
@@ -223,7 +225,7 @@ specification's.
      - serious
      - A low a1 keeps node 1 small, so g2 and the gain stage stay plain and
        compress little. The gain-stage doublet was not needed.
-     - dr_est at three corners; the hd3 benches print Q at 20 mV, within 2 %
+     - dr_2m and dr_20m on the model; the hd3 benches print Q at 20 mV, within 2 %
        of small-signal Q at every corner on both ranges in the runs of the note
        on the linearised loop (schematic); power_20m.
    * - R21
@@ -242,8 +244,13 @@ specification's.
      - A model built on DC transfer curves would read the 1 % THD level
        about 4 dB high.
      - serious
-     - Belongs to the model, which is not built yet.
-     - Pending with the model.
+     - The model solves the loop in time through each stage's measured curve
+       and the node capacitances. Its block deck leaves the common mode of
+       node 1 and node 2 free, since holding it made the diode loads expand
+       and read the level 2.4 to 2.7 dB low (note on model failures).
+     - model_thd_2m and model_thd_20m (the project's own, tt), within 0.6 dB
+       of transient sweeps at every corner in the note on the model against
+       the transistors.
    * - R24
      - Self-heating was set aside on wrong numbers.
      - minor

@@ -30,8 +30,9 @@ COLOURS = {"tt": "C0", "slow_cold": "C1", "fast_hot": "C3"}
 RANGE_STYLES = {"2m": "-", "20m": "--"}
 SUPPLY_STYLES = {3.0: "-", 3.6: ":"}
 RANGE_MARKERS = {"2m": "o", "20m": "s"}
-# what values.csv's netlist column holds for each --source
-NETLISTS = {"schematic": "schematic", "extracted core": "configured"}
+SOURCES = ("extracted core", "schematic")
+# signoff marks each extracted cell so in the cells it gives a bench
+EXTRACTED = "* kq_core, extracted by the project"
 SPEC_FILES = ("signoff/klobiquad.limits.toml", "signoff/klobiquad.toml")
 SIZE = (6, 3.4)
 
@@ -133,22 +134,25 @@ def response(arguments):
     return figure, axes, f"response, trim code held, at each corner's temperature and supply, {arguments.source}"
 
 
-def held_values(spec, source):
+def run_source(spec):
+    """What the run simulated for the core, read from the cells of one of its benches."""
+    lines = need(spec / "ac_2m" / "tt" / "cells.spice").read_text().split("\n")
+    return "extracted core" if EXTRACTED in lines else "schematic"
+
+
+def held_values(spec):
     """{(row, corner, temp, vdd): value} of the held rows, every corner and point present."""
     path = need(spec / "values.csv")
     names = {"q_held_2m": "", "q_held_20m": "", "f0_2m_held": "MHz", "f0_20m_held": "MHz"}
     values = {}
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
-        if not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames or ()):
-            raise SystemExit(f"{path}: not the columns row, where, value, unit, netlist")
+        if not {"row", "where", "value", "unit"} <= set(reader.fieldnames or ()):
+            raise SystemExit(f"{path}: not the columns row, where, value, unit")
         for number, row in enumerate(reader, 2):
             match = re.fullmatch(r"(\w+) temp=(\S+) vdd=(\S+)", row["where"] or "")
             if row["row"] not in names or not match:
                 continue
-            if row["netlist"] != NETLISTS[source]:
-                raise SystemExit(f"{path}:{number}: {row['row']} comes from the {row['netlist']} netlist, "
-                                 f"not the {source}")
             if row["unit"] != names[row["row"]]:
                 raise SystemExit(f"{path}:{number}: {row['row']} is in '{row['unit']}'")
             try:
@@ -167,7 +171,7 @@ def held_values(spec, source):
 
 
 def held_q_f0(arguments):
-    values = held_values(arguments.spec, arguments.source)
+    values = held_values(arguments.spec)
 
     figure, (q_axes, f0_axes) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.6))
     panels = ((q_axes, "q_held_{}", {range_name: 1.0 for range_name in RANGES}),
@@ -269,7 +273,6 @@ def thd(arguments):
     return figure, axes, f"THD at f0 and tt, model (lines), {arguments.source} (markers)"
 
 
-# held_q_f0 first, since it holds --source against values.csv before any figure is written
 FIGURES = {"held_q_f0.png": held_q_f0, "response.png": response, "q_code.png": q_code,
            "noise.png": noise_density, "thd.png": thd}
 
@@ -280,13 +283,16 @@ if __name__ == "__main__":
     parser.add_argument("--out", default="doc/figures", type=Path)
     parser.add_argument("--run", default="signoff run signoff/klobiquad.toml",
                         help="the run that made the data, printed on each figure")
-    parser.add_argument("--source", default="extracted core", choices=tuple(NETLISTS),
+    parser.add_argument("--source", default="extracted core", choices=SOURCES,
                         help="what the run simulated, printed on each figure")
     parser.add_argument("--allow-missing-transistor-thd", action="store_true",
                         help="draw thd.png from the model alone when the agreement bench's sweep is missing")
     arguments = parser.parse_args()
     if not arguments.spec.is_dir():
         raise SystemExit(f"{arguments.spec}: no such folder")
+    found = run_source(arguments.spec)
+    if found != arguments.source:
+        raise SystemExit(f"{arguments.spec}: the run simulated the {found}, not the {arguments.source}")
     arguments.out.mkdir(parents=True, exist_ok=True)
 
     # each figure is drawn only once all its data has been read

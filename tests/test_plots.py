@@ -27,3 +27,19 @@ def test_source_noise_taken_out():
 def test_source_above_total_fails():
     with pytest.raises(SystemExit, match=r"blocks_2m.json: .* exceeds the total at 2e\+06 Hz"):
         plots.own_density(blocks([10e-9, 10e-9, 10e-9], [0, 3, 0]))
+
+
+def cells(tmp_path, text):
+    folder = tmp_path / "ac_2m" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(text)
+    return tmp_path
+
+
+def test_source_of_the_run(tmp_path):
+    extracted = "* kq_core, extracted by the project\n.subckt kq_core VCC GND\n.ends kq_core\n"
+    assert plots.run_source(cells(tmp_path / "a", extracted)) == "extracted core"
+    assert plots.run_source(cells(tmp_path / "b", "* kq_core\n.subckt kq_core VCC GND\n.ends kq_core\n")) == \
+        "schematic"
+    with pytest.raises(SystemExit):
+        plots.run_source(tmp_path / "c")

@@ -16,7 +16,7 @@ The circuit is described in doc/design.md and its datasheet is doc/datasheet.md.
 
 ## Results
 
-The figures below come from `signoff run signoff/klobiquad.toml`, run by .ci/run in a clean clone of commit 08804d6 with an empty HOME. The whole of .ci/run took 21 minutes on 8 cores, of which the spec check took 1064 s. The clean-clone run of commit cc742f3 (.ci/run 19 min 35 s, spec check 974 s) gave the same table, figure for figure. The filter core kq_core is simulated from its extraction (Magic, capacitance only, selft=0 put back on every npn13G2) in every row, and the bias and the trim DAC stay schematic, which is why signoff writes "on the schematic". Each row gives the worst value over the corners tt, slow_cold and fast_hot, their supply and temperature points and the mismatch samples. The model rows are not measured because the model is not built yet. The mismatch rows of Q are missed since the loop was linearised. Every one of these is listed, with its reason, in signoff/pending. The drawn core's own configuration, signoff/kq_core.toml, passes DRC, LVS and extraction (area 146,846 um², supply power 5.54 mW at tt with the extracted core, in the same run).
+The figures below come from `signoff run signoff/klobiquad.toml`, run by .ci/run in a clean clone of commit 4476d05 with an empty HOME. The whole of .ci/run took 23 min 53 s on 8 cores, of which the spec check took 1065 s and the fault check 285 s. The filter core kq_core is simulated from its extraction (Magic, capacitance only, selft=0 put back on every npn13G2) in every row, and the bias and the trim DAC stay schematic, which is why signoff writes "on the schematic". The model rows (dynamic range and model Q) come from the model bench, whose block data are taken at each corner, and the rows that hold the model's 1 % THD level and noise to the transistors are the project's own, at tt. Each row gives the worst value over the corners tt, slow_cold and fast_hot, their supply and temperature points and the mismatch samples. The four mismatch rows of Q are missed, as they have been since the loop was linearised, and stand in signoff/pending with their cause. The 48 dB stretch rows of dynamic range are printed and missed. Both planted faults, a DAC weight at half size and the two capacitor arrays' nets swapped, are caught: under the first dac_step reads 5.30 %, and under the second Q0 falls by half and dr_20m reads 36.1 to 37.6 dB over the three corners. The drawn core's own configuration, signoff/kq_core.toml, passes DRC, LVS and extraction (area 146,846 um²) in the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -32,11 +32,11 @@ The figures below come from `signoff run signoff/klobiquad.toml`, run by .ci/run
 | response to a step of at most 0.5 mV, late envelope over early envelope, worst of the trimmed code and the two above, 20 MHz range | at most 1 | 0.012935 |  | slow_cold | 0.0052008 | 0.012935 | met on the schematic |
 | HD3 at 20 mV peak differential output at f0, 2 MHz range | at most -30 | -48.69 | dBc | slow_cold | -53.834 | -48.69 | met on the schematic |
 | HD3 at 20 mV peak differential output at f0, 20 MHz range | at most -30 | -49.007 | dBc | slow_cold | -54.583 | -49.007 | met on the schematic |
-| model: 1% THD level over noise from 0.1 to 10 f0, 2 MHz range | at least 40 |  | dB |  |  |  | not measured |
-| model: 1% THD level over noise from 0.1 to 10 f0, 20 MHz range | at least 40 |  | dB |  |  |  | not measured |
-| model: dynamic range, stretch, 2 MHz range | at least 48 |  | dB |  |  |  | not measured (stretch) |
-| model: dynamic range, stretch, 20 MHz range | at least 48 |  | dB |  |  |  | not measured (stretch) |
-| model Q against the transistors at the same corner and code, worse range | at most 10 |  | % |  |  |  | not measured |
+| model: 1% THD level over noise from 0.1 to 10 f0, 2 MHz range | at least 40 | 45.568 | dB | slow_cold | 45.568 | 47.889 | met on the schematic |
+| model: 1% THD level over noise from 0.1 to 10 f0, 20 MHz range | at least 40 | 43.02 | dB | slow_cold | 43.02 | 44.117 | met on the schematic |
+| model: dynamic range, stretch, 2 MHz range | at least 48 | 45.568 | dB | slow_cold | 45.568 | 47.889 | missed on the schematic (stretch) |
+| model: dynamic range, stretch, 20 MHz range | at least 48 | 43.02 | dB | slow_cold | 43.02 | 44.117 | missed on the schematic (stretch) |
+| model Q against the transistors at the same corner and code, worse range | at most 10 | 3.8237 | % | slow_cold | 3.1603 | 3.8237 | met on the schematic |
 | supply power, 20 MHz range, trimmed, into the specified load | at most 6 | 5.5399 | mW | tt | 5.5399 | 5.5399 | met on the schematic |
 | largest collector-emitter voltage of any npn13G2 in operation, at 3.6 V, against the kit's least BVCEO | at most 1.4 | 1.2099 | V | slow_cold vdd=3.6 | 1.1862 | 1.2099 | met on the schematic |
 | from the end of a 10 us supply ramp until bias currents and output common mode stay within 1% of their values at 100 us, each of which lies within 20% of its hand value at the corner | at most 20 | 0 | us | tt | 0 | 0 | met on the schematic |
@@ -59,6 +59,10 @@ The figures below come from `signoff run signoff/klobiquad.toml`, run by .ci/run
 | after a 300 mV peak differential burst at f0 for 20 cycles at code 32, worse range: time until the output stays within 10 uV differential and 1 mV common mode of a run without the burst, in envelope time constants of Q = 13 | at most 12 | 6.9799 |  | fast_hot | 6.1295 | 6.9799 | met on the schematic |
 | RANGE switched from 0 to 1 and back, with the code moved between 35 and 31, while the filter runs: time until bias currents and output common mode stay within 1 % of their final values, worse direction | at most 20 | 1.397 | us | slow_cold | 0.74932 | 1.397 | met on the schematic |
 | after that switch, response to a 0.5 mV step, late envelope over early envelope, worse direction | at most 1 | 0.0042563 |  | fast_hot | 0.0022877 | 0.0042563 | met on the schematic |
+| model: output level of 1 % THD at f0 over that of a transient sweep of the whole filter at the same corner and code, 2 MHz range | at least -1, at most 1 | -0.18373 | dB | tt | -0.18373 | -0.18373 | met on the schematic |
+| model: output level of 1 % THD at f0 over that of a transient sweep of the whole filter at the same corner and code, 20 MHz range | at least -1, at most 1 | -0.49266 | dB | tt | -0.49266 | -0.49266 | met on the schematic |
+| model: integrated output noise over that of a whole-filter .noise run of the agreement bench, 2 MHz range | at least -1, at most 1 | 0 | dB | tt | 0 | 0 | met on the schematic |
+| model: integrated output noise over that of a whole-filter .noise run of the agreement bench, 20 MHz range | at least -1, at most 1 | 0 | dB | tt | 0 | 0 | met on the schematic |
 
 The trim code and the range are static pins, so the IP has no clocked logic, and no logic bench, flow or logic fault applies.
 
@@ -81,7 +85,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
     make demo     # the trimmed filter at tt on both ranges: f0, Q and selectivity
     bash .ci/run  # installs the packages it uses, then runs the tests: make check
 
-`make check` is the test command. It builds the sizing tables, draws the core (`make layout`), runs the pytest tests, runs the project's own LU.b and wide-metal spacing script on the core (`make rules`), extracts the core (`make extract`), runs `signoff run` whole on each configuration in signoff/ (klobiquad.toml for every row of the specification, kq_core.toml for DRC, LVS and extraction of the drawn core) and prints signoff/pending. Other targets are `make tables`, `make test`, `make dr` (the dynamic-range estimate from the transistors at tt, slow_cold and fast_hot), `make crossings` (each block's shortest bench at the five crossings of process, passives, temperature and supply) and `make plots`.
+`make check` is the test command. It builds the sizing tables, draws the core (`make layout`), runs the pytest tests, runs the project's own LU.b and wide-metal spacing script on the core (`make rules`), extracts the core (`make extract`), runs `signoff run` whole on each configuration in signoff/ (klobiquad.toml for every row of the specification, kq_core.toml for DRC, LVS and extraction of the drawn core) and prints signoff/pending. Other targets are `make tables`, `make test`, `make model` (the model's figures at tt: dynamic range, Q against the transistors, 1 % THD level, noise and the loop's terms), `make dr` (the model against transient THD sweeps and .noise runs of the whole filter at tt, slow_cold and fast_hot), `make crossings` (each block's shortest bench at the five crossings of process, passives, temperature and supply) and `make plots` (the datasheet's figures from the run folder of a whole sign-off run).
 
 ## Tools
 
@@ -95,6 +99,7 @@ The project needs ngspice, the IHP SG13G2 PDK under $PDK_ROOT, Magic and Netgen 
 | layout | the core's drawing script, the extraction step and the project's own rule script |
 | benches | ngspice decks and the command benches that trim and measure the whole filter |
 | measure | measurement code (AC resonance and trim search, envelope, spectrum, noise, DAC step, start-up, netlist walk) |
+| model | the model of errors and noise: block data, the linear loop, the time solve of the large-signal loop, and its figures |
 | tables | the ngspice decks and script of the sizing tables |
 | signoff | configuration, locked limits and the pending list |
 | tests | pytest tests, test cases and the planted faults |

@@ -1,8 +1,20 @@
 # klobiquad datasheet
 
-klobiquad is a fully balanced, current-tunable Gm-C bandpass filter for the IF strip of a low-power radio on IHP SG13G2. A low-Q npn13G2 biquad in a shunt positive-feedback loop gives a loaded Q of 10 at 2 MHz or 20 MHz, selected by RANGE. A 6-bit code on QTRIM0 to QTRIM5 sets the gain stage current and so the Q. The design is described in doc/design.md.
+klobiquad is a fully balanced, current-tunable Gm-C bandpass filter for the IF strip of a low-power radio on IHP SG13G2. A low-Q npn13G2 biquad (Q0 near 0.7) sits in a shunt positive-feedback loop with an adder and a gain stage, which raises the loaded Q to 10 at 2 MHz or 20 MHz, selected by RANGE. A 6-bit code on QTRIM0 to QTRIM5 sets the gain stage current and so the loop gain and the Q. PTAT references set the stages' currents, so that the centre frequency follows rppd and cmim alone and the loop gain holds over temperature. The circuit is described in doc/design.md.
 
-Unless a figure says otherwise, it comes from `signoff run signoff/klobiquad.toml` on commit 08804d6, run by .ci/run in a clean clone, with the filter core simulated from its extracted layout (capacitance only) and the bias and the trim DAC as schematics.
+Each figure names its source. "Extracted" figures come from `signoff run signoff/klobiquad.toml` on commit 4476d05, run by .ci/run in a clean clone, with the filter core simulated from its extracted layout (Magic, capacitance only) and the bias and the trim DAC as schematics. "Model" figures come from the model bench of the same run, whose block data are taken at each corner (doc/design.md, section on the model). Min and max are over the corners tt, slow_cold and fast_hot and, where a row names them, their temperature and supply points. Typical is tt at 3.3 V and 27 C.
+
+## Ports
+
+| Pin | Direction | Function |
+|---|---|---|
+| VCC, GND | supply | 3.0 to 3.6 V |
+| INP, INN | input | differential, DC coupled, common mode VCC - 1.25 V to VCC - 0.70 V, from 1 kohm per side |
+| OUTP, OUTN | output | differential, common mode VCC - 1.0 V to VCC - 0.73 V, into 20 kohm differential and 1 pF per side |
+| RANGE | input | 0 for 2 MHz, 1 for 20 MHz, CMOS levels to VCC |
+| QTRIM0 to QTRIM5 | input | Q trim code, binary, QTRIM0 the least significant bit |
+
+RANGE and the trim code are static pins. The IP holds no clocked logic.
 
 ## Operating conditions
 
@@ -10,56 +22,96 @@ Unless a figure says otherwise, it comes from `signoff run signoff/klobiquad.tom
 |---|---|
 | supply VCC | 3.0 to 3.6 V |
 | temperature | -40 to 85 C |
-| input common mode | VCC - 1.25 V to VCC - 0.70 V, source 1 kohm per side |
+| source | 1 kohm per side |
 | output load | 20 kohm differential returned to the output common mode, 1 pF per side |
 | corners | tt (3.3 V, 27 C), slow_cold (ss, wcs passives and HBT, 3.0 V, -40 C), fast_hot (ff, bcs passives and HBT, 3.6 V, 85 C) |
 
 ## Trim
 
-The code is found once per part and range at 27 C and 3.3 V, by AC analyses on the code, aiming at Q = 9.5. A code whose peak is inverted (loop gain above 1) counts as too high. The code is then held over supply and temperature. At tt the trim gives code 37 on the 2 MHz range and code 32 on the 20 MHz range.
+The code is found once per part and range at 27 C and 3.3 V by AC analyses on the code, aiming at Q = 9.5. Q rises with the code, so a bisection over 0 to 63 takes at most eight AC runs, and a code whose peak is inverted (loop gain above 1) counts as too high. Of the two codes around the target, the one nearer 9.5 is kept. The code is then held over supply and temperature.
 
-Under mismatch the trim does not always reach its target. In the five fixed-seed samples at tt one sample reached only Q 5.2 (2 MHz) and 6.0 (20 MHz) at code 63, and another needed code 0 or 1. The mismatch rows are listed as missed in signoff/pending.
+| Corner | 2 MHz code | 20 MHz code |
+|---|---|---|
+| tt | 37 | 32 |
+| slow_cold | 45 | 36 |
+| fast_hot | 33 | 30 |
+
+Under mismatch the trim does not always reach its target. In the five fixed-seed samples at tt one sample reaches only Q 5.2 (2 MHz) and 6.0 (20 MHz) at code 63, and another needs code 0 or 1. These rows are missed and stand in signoff/pending with their cause (note on mismatch attribution).
 
 ## Electrical characteristics
 
-Min and max are over tt, slow_cold and fast_hot with the held-Q points of temperature and supply (-40, 27 and 85 C at 3.0 and 3.6 V). Typical is tt at 3.3 V and 27 C.
+| Parameter | Range | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| centre frequency, untrimmed, at the corners' own points | 2 MHz | 1.594 | 1.920 | 2.354 | MHz | extracted |
+| centre frequency, untrimmed, at the corners' own points | 20 MHz | 16.06 | 19.22 | 23.43 | MHz | extracted |
+| centre frequency over temperature and supply | 2 MHz | 1.548 | | 2.427 | MHz | extracted |
+| centre frequency over temperature and supply | 20 MHz | 15.52 | | 24.22 | MHz | extracted |
+| ratio of the ranges' centre frequencies, trimmed | | 9.951 | | 10.073 | | extracted |
+| Q at the trim point | 2 MHz | 9.33 | 9.33 | 9.66 | | extracted |
+| Q at the trim point | 20 MHz | 9.39 | 9.39 | 9.64 | | extracted |
+| Q with the code held, 3.0 to 3.6 V, -40 to 85 C | 2 MHz | 8.25 | | 12.65 | | extracted |
+| Q with the code held, 3.0 to 3.6 V, -40 to 85 C | 20 MHz | 8.63 | | 10.99 | | extracted |
+| step response, late over early envelope, code and two above | both | | | 0.021 | | extracted |
+| HD3 at 20 mV peak output | 2 MHz | -53.8 | | -48.7 | dBc | extracted |
+| HD3 at 20 mV peak output | 20 MHz | -54.6 | | -49.0 | dBc | extracted |
+| selectivity, f0 against f0/2 and 2 f0, worse range | both | 22.39 | 22.67 | 23.99 | dB | extracted |
+| dynamic range, 1 % THD level over noise from 0.1 to 10 f0 | 2 MHz | 45.57 | 47.43 | 47.89 | dB | model |
+| dynamic range, 1 % THD level over noise from 0.1 to 10 f0 | 20 MHz | 43.02 | 43.89 | 44.12 | dB | model |
+| model Q against the transistors, same corner and code, worse range | both | 3.16 | 3.62 | 3.82 | % | model and extracted |
+| supply power, 20 MHz range, code 63, specified load | 20 MHz | | 5.54 | | mW | extracted |
+| largest npn13G2 collector-emitter voltage at 3.6 V | both | 1.186 | | 1.210 | V | extracted |
+| start-up after a 10 us supply ramp | both | | 0 | 0 | us | extracted |
+| largest trim step of I3 | | 0.397 | | 0.397 | % | schematic (DAC) |
+| largest trim step of I3, 10 mismatch samples at tt | | 0.399 | | 0.410 | % | schematic (DAC) |
+| node 2 common-mode overshoot | both | 0.82 | | 4.32 | % | extracted |
 
-| Parameter | Range | Min | Typ | Max | Unit |
-|---|---|---|---|---|---|
-| centre frequency, untrimmed, at the corners' own points | 2 MHz | 1.594 | 1.920 | 2.354 | MHz |
-| centre frequency, untrimmed, at the corners' own points | 20 MHz | 16.06 | 19.22 | 23.43 | MHz |
-| centre frequency over temperature and supply | 2 MHz | 1.548 | | 2.427 | MHz |
-| centre frequency over temperature and supply | 20 MHz | 15.52 | | 24.22 | MHz |
-| ratio of the ranges' centre frequencies, trimmed | | 9.951 | | 10.073 | |
-| Q at the trim point | 2 MHz | 9.33 | 9.33 | 9.66 | |
-| Q at the trim point | 20 MHz | 9.39 | 9.39 | 9.64 | |
-| Q with the code held, 3.0 to 3.6 V, -40 to 85 C | 2 MHz | 8.25 | | 12.65 | |
-| Q with the code held, 3.0 to 3.6 V, -40 to 85 C | 20 MHz | 8.63 | | 10.99 | |
-| step response, late over early envelope, code and two above | both | | | 0.021 | |
-| HD3 at 20 mV peak output | 2 MHz | -53.8 | | -48.7 | dBc |
-| HD3 at 20 mV peak output | 20 MHz | -54.6 | | -49.0 | dBc |
-| selectivity, f0 against f0/2 and 2 f0, worse range | both | 22.39 | 22.67 | 23.99 | dB |
-| supply power, 20 MHz range, code 63, specified load | 20 MHz | | 5.54 | | mW |
-| largest npn13G2 collector-emitter voltage at 3.6 V | both | 1.186 | | 1.210 | V |
-| start-up after a 10 us supply ramp | both | | 0 | 0 | us |
-| largest trim step of I3 | | 0.397 | | 0.397 | % |
-| largest trim step of I3, 10 mismatch samples at tt | | 0.399 | | 0.410 | % |
-| node 2 common-mode overshoot | both | 0.82 | | 4.32 | % |
-
-The hd3 benches print the Q at 20 mV peak output, scaled from the gain at that level, next to the small-signal Q. On the schematic (note on the linearised loop) it stays within 2 % of the small-signal Q at every corner. The same run gave 9.16 against 9.11 at fast_hot and 12.38 against 12.51 at slow_cold on the 20 MHz range with the extracted core.
-
-## Overload and range change
-
-After a 300 mV peak differential burst at f0 for 20 cycles, at code 32, the output comes back within 10 uV of a run without the burst, and its common mode within 1 mV, in 6.13 (slow_cold) to 6.98 (fast_hot) envelope time constants of Q = 13 on the worse (20 MHz) range, 1.58 and 1.23 us. When RANGE is switched from 0 to 1 with the code changed, the f core's current dips to 12 to 30 % of its final value for a fraction of a microsecond, the shared start-up stays off (its node under 0.12 V, against the 0.3 V that the start-up gate row allows), and bias currents and output common mode settle within 1 % in 0.75 (fast_hot) to 1.40 us (slow_cold). A 0.5 mV step after the switch decays, with a late envelope at most 0.0043 of the early one. The note on the overload and mode-change benches holds the figures of each corner.
-
-## Dynamic range
-
-The dynamic-range rows of the specification are judged on the model, which is not built yet. The transistor estimate (`make dr`, benches dr_est_2m and dr_est_20m) sets the output noise integrated from 0.1 to 10 f0, with the source resistors' share taken out, against the output level at which THD reaches 1 % in a transient amplitude sweep at f0. It was run on the schematic before the core was drawn (note on the linearised loop).
+The hd3 benches print the Q at 20 mV peak output, scaled from the gain at that level, next to the small-signal Q (extracted, same run).
 
 | Range | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| 2 MHz | 47.4 dB | 45.8 dB | 47.9 dB |
-| 20 MHz | 44.2 dB | 43.5 dB | 44.5 dB |
+| 2 MHz, Q at 20 mV against small-signal Q | 9.43 / 9.33 | 12.38 / 12.51 | 9.11 / 9.02 |
+| 20 MHz, Q at 20 mV against small-signal Q | 9.42 / 9.39 | 10.70 / 10.95 | 9.16 / 9.11 |
+
+## Dynamic range and the model
+
+The dynamic range is the model's, as the specification asks. The model takes its terms from block runs at each corner and code, solves the loop in time at f0 to find the output level of 1 % THD, and takes its noise from a .noise run of the whole filter with the source resistors' share removed. Every corner meets the 40 dB of the specification. The 48 dB stretch is missed on both ranges, by 0.1 to 2.4 dB on the 2 MHz range and 3.9 to 5.0 dB on the 20 MHz range, where the source resistors' own noise is over half of the IP's.
+
+| Figure (model bench) | Range | tt | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|---|
+| dynamic range, 1 % THD level over noise | 2 MHz | 47.43 | 45.57 | 47.89 | dB |
+| dynamic range, 1 % THD level over noise | 20 MHz | 43.89 | 43.02 | 44.12 | dB |
+| output level of 1 % THD at f0 | 2 MHz | 44.6 | 35.4 | 53.3 | mV peak |
+| output level of 1 % THD at f0 | 20 MHz | 44.7 | 35.1 | 53.6 | mV peak |
+| own output noise, 0.1 to 10 f0 | 2 MHz | 134.1 | 131.7 | 152.0 | uV rms |
+| own output noise, 0.1 to 10 f0 | 20 MHz | 202.2 | 175.1 | 236.0 | uV rms |
+| source resistors' share of the output noise, removed above | 2 MHz | 38.2 | 36.8 | 45.0 | uV rms |
+| source resistors' share of the output noise, removed above | 20 MHz | 115.9 | 103.4 | 136.4 | uV rms |
+| HD3 at 20 mV peak output | 2 MHz | -51.4 | -48.5 | -53.9 | dBc |
+| HD3 at 20 mV peak output | 20 MHz | -51.3 | -48.2 | -53.9 | dBc |
+| Q, model against transistors at the trimmed code | 2 MHz | 9.46 / 9.33 | 12.74 / 12.51 | 9.16 / 9.02 | |
+| Q, model against transistors at the trimmed code | 20 MHz | 9.73 / 9.39 | 11.36 / 10.95 | 9.40 / 9.11 | |
+| Q0 | 2 MHz | 0.689 | 0.686 | 0.693 | |
+| Q0 | 20 MHz | 0.699 | 0.699 | 0.699 | |
+| loop gain L at the trimmed code | 2 MHz | 0.929 | 0.947 | 0.926 | |
+| loop gain L at the trimmed code | 20 MHz | 0.929 | 0.939 | 0.927 | |
+| RE/re of g1, g3 and g2 | 2 MHz | 2.6, 2.3, 2.6 | 1.6, 1.2, 1.6 | 3.6, 3.3, 3.4 | % |
+| RE/re of g1, g3 and g2 | 20 MHz | 2.9, 2.6, 3.3 | 1.9, 1.5, 2.4 | 3.8, 3.6, 4.0 | % |
+
+Beside the model_q row, rows of the project's own hold the model to the transistors at tt (agreement benches, model_check_2m and model_check_20m, in the same run). The transistors' 1 % THD level comes from transient runs of the whole filter with a tone at f0, whose level rises by 1.4 until THD passes 1 %. The noise row compares the model's integrated noise with a .noise run of the agreement bench's own. Since the model's noise is itself a transistor .noise run, that row checks the band, code, corner and source share handed to the model rather than a prediction.
+
+| Figure (agreement bench, tt) | 2 MHz | 20 MHz | Limit |
+|---|---|---|---|
+| code | 37 | 32 | |
+| 1 % THD level, model | 44.61 mV | 44.74 mV | |
+| 1 % THD level, transient sweep | 45.57 mV | 47.35 mV | |
+| model over transistors (model_thd rows) | -0.18 dB | -0.49 dB | -1 to 1 dB |
+| integrated noise, model over the bench's .noise run (model_noise rows) | 0 dB | 0 dB | -1 to 1 dB |
+
+The same comparison at slow_cold and fast_hot is outside CI and was run with `make dr` (note on the model against the transistors).
+
+## Overload and range change
+
+After a 300 mV peak differential burst at f0 for 20 cycles, at code 32, the output comes back within 10 uV of a run without the burst, and its common mode within 1 mV, in 6.13 (slow_cold) to 6.98 (fast_hot) envelope time constants of Q = 13 on the worse (20 MHz) range, 1.58 and 1.23 us. When RANGE is switched from 0 to 1 with the code changed, the f core's current dips to 12 to 30 % of its final value for a fraction of a microsecond, the shared start-up stays off (its node under 0.12 V, against the 0.3 V that the start-up gate row allows), and bias currents and output common mode settle within 1 % in 0.75 (fast_hot) to 1.40 us (slow_cold). A 0.5 mV step after the switch decays, with a late envelope at most 0.0043 of the early one. All of these are extracted figures of the same run, and the note on the overload and mode-change benches holds the figures of each corner.
 
 ## Layout
 
@@ -67,8 +119,16 @@ The core is drawn by layout/kq_core.py from the kit's PCells and measures 272.2 
 
 ## Figures
 
-![trimmed response at tt](figures/response_tt.png)
+doc/plots.py draws every figure below from the run folder of the sign-off run named above, and each figure names that run.
 
-![held Q over temperature](figures/held_q.png)
+![trimmed response at the three corners](figures/response.png)
+
+![Q against trim code](figures/q_code.png)
+
+![held Q and centre frequency over temperature](figures/held_q_f0.png)
+
+![output noise density](figures/noise.png)
+
+![THD against output level](figures/thd.png)
 
 ![core layout](figures/kq_core_layout.png)
