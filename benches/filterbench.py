@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.ac import MeasureError, read_ac, read_tran, read_wrdata, resonance  # noqa: E402
 from measure.envelope import envelope_tau  # noqa: E402
-from measure.noise import integrated_rms, source_rms  # noqa: E402
+from measure.noise import own_rms  # noqa: E402
 from measure.session import Session, SessionError  # noqa: E402
 from measure.trim import TrimError, search  # noqa: E402
 from measure.waves import read_named  # noqa: E402
@@ -76,11 +76,7 @@ class Noise:
 
     def split(self, kelvin):
         """rms output noise over the band: the filter's own and the source resistors' share."""
-        total = integrated_rms(self.frequency, self.density, self.low, self.high)
-        source = source_rms(self.frequency, self.gain, SOURCE_NOISE_OHMS, kelvin, self.low, self.high)
-        if source >= total:
-            raise BenchError(f"source noise {source:.4g} V is not below the total {total:.4g} V")
-        return math.sqrt(total ** 2 - source ** 2), source
+        return own_rms(self.frequency, self.density, self.gain, SOURCE_NOISE_OHMS, kelvin, self.low, self.high)
 
 
 @dataclass

@@ -239,19 +239,11 @@ def write_block_deck(run, range_name, held):
 
 def read_half(path, columns, sign):
     """Rows of a wrdata file whose first column runs from 0 strictly in the direction of sign."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except OSError:
-        raise fb.BenchError(f"{path}: no such file (the sweep wrote no data)") from None
-    except ValueError as error:
-        raise fb.BenchError(f"{path}: not a table of numbers ({error})") from None
-    if data.shape[1:] != (columns,) or len(data) < LEAST_POINTS:
-        raise fb.BenchError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, expected "
-                            f"{LEAST_POINTS} or more of {columns}")
-    if not np.all(np.isfinite(data)):
-        raise fb.BenchError(f"{path}: non-finite values")
-    if data[0, 0] != 0 or not np.all(sign * np.diff(data[:, 0]) > 0):
-        raise fb.BenchError(f"{path}: the drive does not run from 0 {'up' if sign > 0 else 'down'} strictly")
+    data = read_wrdata(path, columns, falling=sign < 0)
+    if len(data) < LEAST_POINTS:
+        raise fb.BenchError(f"{path}: {len(data)} rows, {LEAST_POINTS} or more expected")
+    if data[0, 0] != 0:
+        raise fb.BenchError(f"{path}: the drive does not start from 0")
     return data
 
 
@@ -364,27 +356,29 @@ def log_terms(data):
                      for code, value in zip(data["gain_codes"]["code"], data["gain_codes"]["a_g"])))
 
 
-def model_figures(path, range_name):
+def range_model(run, range_name):
+    """Block data of one range at the run's corner, written to the run's folder, and the model's
+    figures from them."""
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise fb.BenchError("SIGNOFF_CORNER is not set")
+    data = blocks(run, range_name, corner)
+    path = run.folder / f"blocks_{range_name}.json"
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    log_terms(data)
     try:
         figures = evaluate(load(path))
     except ModelError as error:
         raise fb.BenchError(f"model: {error}") from None
     fb.log(f"{range_name} model: " + ", ".join(f"{name} {value:.5g}" for name, value in figures.items()
                                                if isinstance(value, float)))
-    return figures
+    return data, figures
 
 
 def measure(run):
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if not corner:
-        raise fb.BenchError("SIGNOFF_CORNER is not set")
     printed, errors = {}, {}
     for range_name in ("2m", "20m"):
-        data = blocks(run, range_name, corner)
-        path = run.folder / f"blocks_{range_name}.json"
-        path.write_text(json.dumps(data, indent=1) + "\n")
-        log_terms(data)
-        model = model_figures(path, range_name)
+        data, model = range_model(run, range_name)
         (run.folder / f"model_{range_name}.json").write_text(
             json.dumps({**model, "trim_evaluations": data["trim_evaluations"]}, indent=1) + "\n")
         errors[range_name] = model["q_error_pct"]

@@ -1,13 +1,12 @@
 import json
 import math
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches import filterbench as fb  # noqa: E402
-from benches.model import blocks, model_figures  # noqa: E402
+from benches.model import range_model  # noqa: E402
 from measure.noise import level_at, thd  # noqa: E402
 
 THD_TARGET = 0.01
@@ -51,19 +50,13 @@ def ratio_db(model, transistor):
 
 
 def measure(run, range_name):
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if not corner:
-        raise fb.BenchError("SIGNOFF_CORNER is not set")
-    data = blocks(run, range_name, corner)
-    path = run.folder / f"blocks_{range_name}.json"
-    path.write_text(json.dumps(data, indent=1) + "\n")
-    model = model_figures(path, range_name)
+    data, model = range_model(run, range_name)
 
     held, points, noise = thd_sweep(run, range_name, data["code"])
     level = level_at(points, THD_TARGET)
     own, source = noise.split(run.temp + 273.15)
     (run.folder / f"thd_sweep_{range_name}.json").write_text(json.dumps(
-        {"range": range_name, "corner": corner, "code": data["code"], "f0_hz": held.f0,
+        {"range": range_name, "corner": data["corner"], "code": data["code"], "f0_hz": held.f0,
          "points": [[float(output), float(distortion)] for output, distortion in points]}, indent=1) + "\n")
 
     return {"thd_level_error_db": ratio_db(model["thd1_vout_peak_v"], level),

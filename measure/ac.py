@@ -8,7 +8,8 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path, columns, header_lines=0):
+def read_wrdata(path, columns, header_lines=0, falling=False):
+    """Rows of a wrdata file whose first column rises strictly, or falls strictly if falling."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file (the analysis wrote no data)")
@@ -31,8 +32,8 @@ def read_wrdata(path, columns, header_lines=0):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite values")
-    if not np.all(np.diff(data[:, 0]) > 0):
-        raise MeasureError(f"{path}: first column does not rise strictly")
+    if not np.all((-1 if falling else 1) * np.diff(data[:, 0]) > 0):
+        raise MeasureError(f"{path}: first column does not {'fall' if falling else 'rise'} strictly")
     return data
 
 

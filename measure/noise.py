@@ -39,6 +39,16 @@ def source_rms(frequency, gain, ohms, kelvin, f_low, f_high):
     return integrated_rms(frequency, density, f_low, f_high)
 
 
+def own_rms(frequency, density, gain, ohms, kelvin, f_low, f_high):
+    """rms output noise over the band of the circuit alone, the source's share taken out in power,
+    and that share."""
+    total = integrated_rms(frequency, density, f_low, f_high)
+    source = source_rms(frequency, gain, ohms, kelvin, f_low, f_high)
+    if source >= total:
+        raise MeasureError(f"source noise {source:.4g} V is not below the total {total:.4g} V")
+    return math.sqrt(total ** 2 - source ** 2), source
+
+
 def thd(time, value, f0, periods, harmonics=5):
     """Total harmonic distortion (ratio) and the fundamental's peak, over the last whole periods."""
     if harmonics < 2:

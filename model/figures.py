@@ -1,7 +1,7 @@
 import math
 
 from measure.ac import MeasureError
-from measure.noise import integrated_rms, source_rms
+from measure.noise import own_rms
 from measure.spectrum import worst
 from model.blocks import ModelError
 from model.large import LargeLoop
@@ -17,14 +17,10 @@ def noise(blocks, f0):
     # rounded as the bench writes the sweep, so that the band and the sweep agree
     low, high = (float(f"{factor * f0:.6g}") for factor in BAND)
     try:
-        total = integrated_rms(blocks.frequency, blocks.noise_density, low, high)
-        source = source_rms(blocks.frequency, blocks.response, blocks.source_ohms, blocks.temp_c + 273.15,
-                            low, high)
+        return own_rms(blocks.frequency, blocks.noise_density, blocks.response, blocks.source_ohms,
+                       blocks.temp_c + 273.15, low, high)
     except MeasureError as error:
         raise ModelError(f"{blocks.path}: noise: {error}") from None
-    if source >= total:
-        raise ModelError(f"{blocks.path}: source noise {source:.4g} V is not below the total {total:.4g} V")
-    return math.sqrt(total ** 2 - source ** 2), source
 
 
 def dynamic_range_db(level_peak, noise_rms):

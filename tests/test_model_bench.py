@@ -7,6 +7,7 @@ import pytest
 from benches.filterbench import BenchError, Noise
 from benches.model import (curve, held_pair, lag, netlist_wire_capacitance, open_core, read_half,
                            read_nodes, response, slope, spice_number, sweep)
+from measure.ac import MeasureError
 from measure.session import Session
 
 CASES = Path(__file__).parent / "cases"
@@ -216,7 +217,7 @@ def test_noise_split():
     source_density = 2.0 * math.sqrt(4 * 1.380649e-23 * 300.0 * 2e3)
     assert source == pytest.approx(source_density * math.sqrt(7.8e6), rel=1e-9, abs=0)
     assert own == pytest.approx(math.sqrt(30e-9 ** 2 - source_density ** 2) * math.sqrt(7.8e6), rel=1e-9, abs=0)
-    with pytest.raises(BenchError):
+    with pytest.raises(MeasureError, match="source noise"):
         Noise(2e5, 8e6, frequency, density / 10, gain).split(300.0)
 
 
@@ -225,13 +226,16 @@ def test_sweep_half_runs_from_zero(tmp_path):
     down = np.column_stack([-0.01 * np.arange(10), np.arange(10.0)])
     np.savetxt(path, down)
     assert read_half(path, 2, -1)[-1, 0] == pytest.approx(-0.09)
-    with pytest.raises(BenchError):
+    with pytest.raises(MeasureError, match="rise"):
         read_half(path, 2, 1)
     np.savetxt(path, down[1:])
-    with pytest.raises(BenchError):
+    with pytest.raises(BenchError, match="from 0"):
+        read_half(path, 2, -1)
+    np.savetxt(path, down[:5])
+    with pytest.raises(BenchError, match="rows"):
         read_half(path, 2, -1)
     path.write_text("0 1\n-0.01 x\n")
-    with pytest.raises(BenchError):
+    with pytest.raises(MeasureError):
         read_half(path, 2, -1)
-    with pytest.raises(BenchError):
+    with pytest.raises(MeasureError):
         read_half(tmp_path / "none.txt", 2, -1)

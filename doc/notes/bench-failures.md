@@ -23,3 +23,7 @@ The noise sweep's limits are written with six significant digits, and the integr
 ## Scale of a temperature sweep taken as a node
 
 The end state of the supply ramp is given back as nodesets, and the first column of its wrdata file, the scale, was left out by its name, time. When the operating point was also taken from a sweep of temperature, that filter still named time, while a sweep's scale is named temp-sweep, so the scale was written as a nodeset on a node that does not exist. The scale is now taken as the first column of the file, whatever its name.
+
+## Plots refused the sign-off run
+
+doc/plots.py first held its --source against the netlist column of the run's values.csv, taking "configured" for the extracted core. In the clean-clone run of commit 4476d05 that column reads "schematic" on every row, because kq_bias and kq_dac stay schematic, although every bench simulated the extracted core. The script stopped at the held-Q figure. It now reads the source from the cells that signoff gave the ac_2m bench at tt, which mark an extracted cell with "* kq_core, extracted by the project", and the figures were drawn from that run.

@@ -1,12 +1,12 @@
 # Model: failures met and their fixes
 
-Each case was met on the extracted core at tt, on the working tree of 2026-12-24, while the model bench was brought up.
+Each case was met on the extracted core, with the schematic bias and DAC, in runs of the model bench (`signoff sim signoff/klobiquad.toml model --corner CORNER --samples 0`) on the working tree of 2026-12-24 that was later committed as 4476d05.
 
 ## Node 1 common mode held by the block deck
 
-The first block deck held each side of node 1 and node 2 to ground through its own source, at the operating point plus or minus half the drive. That fixes the node's common mode. In the filter the sum of node 1's diode currents is set by the tails of g1 and g3, so a differential swing compresses the diodes' conductance as a tanh does. With the common mode held, the diodes' currents are free and their conductance expands with the swing. The model then read the 1 % THD level at 34.6 mV (2 MHz) and 34.5 mV (20 MHz), 2.4 and 2.7 dB under the transistors' 45.6 and 47.3 mV from the transient sweeps of `make dr` on the extracted core. Putting a tanh of the measured slope in place of the load curve gave 44.7 mV on the 2 MHz range, which showed the cause.
+The first block deck held each side of node 1 and node 2 to ground through its own source, at the operating point plus or minus half the drive. That fixes the node's common mode. In the filter the sum of node 1's diode currents is set by the tails of g1 and g3, so a differential swing compresses the diodes' conductance as a tanh does. With the common mode held, the diodes' currents are free and their conductance expands with the swing. At tt the model then read the 1 % THD level at 34.6 mV (2 MHz) and 34.5 mV (20 MHz), 2.4 and 2.7 dB under the transistors' 45.6 and 47.3 mV from the transient sweeps of `make dr` on commit 9081c61 (note on the linearised loop). Putting a tanh of the measured slope in place of the load curve in that run's 2 MHz block data, in a scratch copy outside the repository, gave 44.7 mV, which showed the cause.
 
-Node 1 and node 2 are now driven by one floating source each, from N to P through a 0 V meter, so the meter carries the differential current and the common mode is left to the circuit. `signoff sim signoff/klobiquad.toml model_check_2m --corner tt --samples 0`, and the same for model_check_20m, then gave:
+Node 1 and node 2 are now driven by one floating source each, from N to P through a 0 V meter, so the meter carries the differential current and the common mode is left to the circuit. `make dr`'s command on commit 4476d05 (note on the model against the transistors) then gave at tt:
 
 | Range | Model 1 % THD level | Transient sweep | Difference |
 |---|---|---|---|
@@ -15,7 +15,7 @@ Node 1 and node 2 are now driven by one floating source each, from N to P throug
 
 ## Stiff time solve
 
-The lags measured on g1, g3, g2 and the gain stage are a few picoseconds, against a period of 50 ns or more. Kept as states, they made the explicit solve (DOP853) take about 90 s for each input level, and the model bench 7.7 CPU minutes a corner. Lags under 0.05 rad at the drive frequency are now static in the time solve, while the small-signal response keeps every lag. One 1 % THD level moved by 0.015 dB, each level takes about 3 s, and the model bench took 1 min 55 s at tt.
+The lags measured on g1, g3, g2 and the gain stage are a few picoseconds, against a period of 50 ns or more. Kept as states, they made the explicit solve (DOP853) take about 90 s for each input level, and the model bench 7.7 CPU minutes a corner. Lags under 0.05 rad at the drive frequency are now static in the time solve, while the small-signal response keeps every lag. One 1 % THD level moved by 0.015 dB, each level takes about 3 s, and the model bench took 1 min 55 s at tt (before the change of the next section).
 
 ## No operating point of the block deck when cold
 
