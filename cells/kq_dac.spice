@@ -1,26 +1,26 @@
-* klobiquad Q trim DAC, current steering, 2 I3 = 10.5 I_ref (1 + code/252)
+* klobiquad Q trim DAC, current steering, 2 I3 = (220/21) I_ref (1 + code/220)
 
 .subckt kq_dac VCC GND IREF ITAIL QTRIM0 QTRIM1 QTRIM2 QTRIM3 QTRIM4 QTRIM5
 
-* Every mirror device is built from one finger of w=1u l=12u at 1.1 uA, so the reference,
-* the main current and the trim bits are exact finger ratios (24 : 252 : 1 to 32). The
+* Every mirror device is built from one finger of w=1u l=12u at 1.26 uA, so the reference,
+* the main current and the trim bits are exact finger ratios (21 : 220 : 1 to 32). The
 * reference is a wide-swing diode whose own cascode keeps its VDS equal to the outputs'.
 
 * reference, IB3 in
-xmref NREF IREF GND GND sg13_hv_nmos w=24u l=12u ng=24 as=4.86p ad=4.56p ps=35.72u pd=33.12u ; 24 fingers at 1.1 uA/um, gm/ID 4.2, VGS 1.07 V, VDSsat 0.38 V (hv_nmos.csv row 1043 at L 10)
-xcref IREF VCB NREF GND sg13_hv_nmos w=24u l=1u ng=24 as=4.86p ad=4.56p ps=35.72u pd=33.12u ; cascode finger w=1u l=1u, gm/ID 11.7, VGS 0.74 V (hv_nmos.csv row 694)
+xmref NREF IREF GND GND sg13_hv_nmos w=21u l=12u ng=21 as=4.14p ad=4.14p ps=30.28u pd=30.28u ; 21 fingers at 1.26 uA/um, gm/ID 4.0, VGS 1.10 V, VDSsat 0.40 V (hv_nmos.csv row 1045 at L 10)
+xcref IREF VCB NREF GND sg13_hv_nmos w=21u l=1u ng=21 as=4.14p ad=4.14p ps=30.28u pd=30.28u ; cascode finger w=1u l=1u, gm/ID 11.7, VGS 0.74 V (hv_nmos.csv row 694)
 
-* main current, 10.5 I_ref
-xmmain NMAIN IREF GND GND sg13_hv_nmos w=252u l=12u ng=252 as=48.18p ad=47.88p ps=350.4u pd=347.8u ; 252 fingers, 10.5 x the reference
-xcmain ITAIL VCB NMAIN GND sg13_hv_nmos w=126u l=0.5u ng=126 as=24.24p ad=23.94p ps=176.5u pd=173.9u ; half-length fingers at the same W/L, halves the drain capacitance on ITAIL
+* main current, 220 fingers
+xmmain NMAIN IREF GND GND sg13_hv_nmos w=220u l=12u ng=220 as=42.1p ad=41.8p ps=306.2u pd=303.6u ; 1/220 a step puts the corners' trim codes mid-span
+xcmain ITAIL VCB NMAIN GND sg13_hv_nmos w=110u l=0.5u ng=110 as=21.2p ad=20.9p ps=154.4u pd=151.8u ; half-length fingers at the same W/L, halves the drain capacitance on ITAIL
 
-* cascode bias, 2 fingers of I_ref/24 through a pmos mirror
-xmsink NPB IREF GND GND sg13_hv_nmos w=2u l=12u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; 2.2 uA, two mirror fingers
+* cascode bias, 2 fingers of I_ref/21 through a pmos mirror
+xmsink NPB IREF GND GND sg13_hv_nmos w=2u l=12u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; 2.5 uA, two mirror fingers
 xmpd NPB NPB VCC VCC sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gm/ID 4.2, VSG 1.11 V
 xmpm VCB NPB VCC VCC sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; copy of xmpd
 xmcb VCB VCB GND GND sg13_hv_nmos w=1u l=30u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gm/ID 2.1, VGS 1.59 V, mirror VDS 0.65 to 0.82 V over corners
 
-* trim sources, bit k is 2^k fingers of I_ref/24, 0.397 % of I3_0 each
+* trim sources, bit k is 2^k fingers of I_ref/21, 0.455 % of I3_0 each
 xm0 D0 IREF GND GND sg13_hv_nmos w=1u l=12u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit, 12 um2 for about 1 % sigma at gm/ID 4.4
 xm1 D1 IREF GND GND sg13_hv_nmos w=2u l=12u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; 2 units
 xm2 D2 IREF GND GND sg13_hv_nmos w=4u l=12u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; 4 units
@@ -37,17 +37,17 @@ xc4 C4 VCB D4 GND sg13_hv_nmos w=16u l=1u ng=16 as=3.34p ad=3.04p ps=24.68u pd=2
 xc5 C5 VCB D5 GND sg13_hv_nmos w=32u l=1u ng=32 as=6.38p ad=6.08p ps=46.76u pd=44.16u ; 32 fingers
 
 * steering pairs, to ITAIL when the bit is high, else to VCC
-xsa0 ITAIL B0 C0 GND sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.1 uA, triode when on
+xsa0 ITAIL B0 C0 GND sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.26 uA, triode when on
 xsb0 VCC NB0 C0 GND sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; dump side, same size
-xsa1 ITAIL B1 C1 GND sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 2.2 uA
+xsa1 ITAIL B1 C1 GND sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 2.5 uA
 xsb1 VCC NB1 C1 GND sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; dump side
-xsa2 ITAIL B2 C2 GND sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 4.4 uA
+xsa2 ITAIL B2 C2 GND sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 5.0 uA
 xsb2 VCC NB2 C2 GND sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; dump side
-xsa3 ITAIL B3 C3 GND sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 8.8 uA
+xsa3 ITAIL B3 C3 GND sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 10 uA
 xsb3 VCC NB3 C3 GND sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; dump side
-xsa4 ITAIL B4 C4 GND sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 18 uA
+xsa4 ITAIL B4 C4 GND sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 20 uA
 xsb4 VCC NB4 C4 GND sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dump side
-xsa5 ITAIL B5 C5 GND sg13_hv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 35 uA, 55 mV across it when on
+xsa5 ITAIL B5 C5 GND sg13_hv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 40 uA
 xsb5 VCC NB5 C5 GND sg13_hv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; dump side
 
 * bit buffers, two inverters so both switch gates swing rail to rail

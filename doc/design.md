@@ -22,7 +22,7 @@ The optable bench writes every core device's margin to saturation at the end of 
 
 ## Bias and trim
 
-kq_bias holds two ΔVBE cores with N = 8 in current density. The Q path's resistor is rsil (26 units of w = 1 um, l = 10 um), and gives IB3 = nf VT ln 8/R_P and IB1. The centre-frequency path uses rppd, whose temperature coefficient is about 170 ppm/K, so that gm = ln 8/(4 R_F) and f0 follows rppd and cmim alone. IB2 is made of ten cells, nine of which RANGE switches. The switched cells are 5.75 % wider than the fixed one, which brings the ratio of the centre frequencies to 10 against the parasitic poles. The cores share one start-up circuit. kq_dac sinks the gain stage tail 2 I3 = 10.5 I_ref (1 + code/252) from unit sg13_hv_nmos fingers, with current steering and a cascode on every bit.
+kq_bias holds two ΔVBE cores with N = 8 in current density. The Q path's resistor is rsil (26 units of w = 1 um, l = 10 um), and gives IB3 = nf VT ln 8/R_P and IB1. The centre-frequency path uses rppd, whose temperature coefficient is about 170 ppm/K, so that gm = ln 8/(4 R_F) and f0 follows rppd and cmim alone. IB2 is made of ten cells, nine of which RANGE switches. The switched cells are 5.75 % wider than the fixed one, which brings the ratio of the centre frequencies to 10 against the parasitic poles. The cores share one start-up circuit. kq_dac sinks the gain stage tail 2 I3 = (220/21) I_ref (1 + code/220) from unit sg13_hv_nmos fingers, with current steering and a cascode on every bit.
 
 ## Model
 
@@ -52,6 +52,6 @@ The agreement benches (benches/model_check.py, one for each range) rerun the mod
 |---|---|---|
 | a small emitter-area offset in the gain stage | plain gain-stage pair | a low a1 keeps node 1 small, and the gain at 20 mV stays within 2 % of small-signal on the 20 MHz range without it |
 | C1 of 12 pF floating | 9 pF floating and 6 pF to ground on each side | a dominant pole for the node 2 common-mode loop |
-| I_LSB of 0.4 % of I3_0 | 1/252 of I3_0 (0.397 %) | the main current is 252 unit fingers |
+| I_LSB of 0.4 % of I3_0 | 1/220 of I3_0 (0.455 %) | the main current is 220 unit fingers, so that the corners trim mid-span |
 | range ratio of 10 from equal cells | switched IB2 cells 5.75 % wider | the parasitic poles lower the 20 MHz range more than the 2 MHz range |
 | npn13G2 with the kit's self-heating | selft=0 on every npn13G2 | the thermal network gives NaN at these currents and when cold; a pair run with selft=1 bounds the effect (note on self-heating) |
