@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/klobiquad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tables test rules extract signoff check demo model dr crossings plots layout clean
+.PHONY: all deps tables test rules extract signoff check demo model dr crossings mismatch plots layout clean
 
 all: tables
 
@@ -43,6 +43,19 @@ CROSSINGS := ss_bcs_hot,ff_wcs_cold,ff_bcs_hot_low,ss_wcs_hot,ff_bcs_cold
 
 crossings: deps extract
 	signoff sim benches/crossings.toml ac_20m ac_2m startup dac --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+MISMATCH_RANGES := 2m,20m
+MISMATCH_CORNERS := tt,slow_cold,fast_hot
+MISMATCH_SAMPLES := 20
+comma := ,
+MISMATCH_RUN = signoff sim benches/mismatch.toml $(addprefix mismatch_,$(subst $(comma), ,$(MISMATCH_RANGES))) \
+	--corner $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) --out build/mismatch/runs
+
+# the summary is written even when a run fails, and the target then fails with the run's status
+mismatch: deps extract
+	$(MISMATCH_RUN); status=$$?; \
+	$(PYTHON) -m measure.mismatch build/mismatch/runs --ranges $(MISMATCH_RANGES) --corners $(MISMATCH_CORNERS) \
+		--samples $(MISMATCH_SAMPLES) --command "$(MISMATCH_RUN)" --out build/mismatch/summary.md && exit $$status
 
 plots:
 	$(PYTHON) doc/plots.py

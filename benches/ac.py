@@ -1,6 +1,16 @@
+import sys
+from pathlib import Path
 
-from filterbench import (TRIM_TEMP, TRIM_VDD, Filterbench, log, main_for_range, open_session,
-                         write_deck)
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches.filterbench import (TRIM_TEMP, TRIM_VDD, Filterbench, log, main_for_range,  # noqa: E402
+                                 open_session, write_deck)
+from measure.trim import MID_CODE, evaluated  # noqa: E402
+
+
+def figures(trim, held):
+    return {"f0_mhz": held.f0 / 1e6, "q": held.q, "q_trim": trim.q, "trim_code": trim.code,
+            "q_mid": evaluated(trim, MID_CODE).q}
 
 
 def measure(run, range_name):
@@ -8,11 +18,21 @@ def measure(run, range_name):
     with open_session(run, deck) as session:
         bench = Filterbench(session, run, range_name)
         trim, held = bench.trim_and_hold(log)
+        result = figures(trim, held)
 
-    return {"f0_mhz": held.f0 / 1e6, "q": held.q, "q_trim": trim.q, "trim_code": trim.code}
+        # At the trim point the 20 MHz run trims the 2 MHz range too and prints the range
+        # ratio as the func bench takes it, so the mismatch samples give it without a func run.
+        if range_name == "20m" and (run.temp, run.vdd) == (TRIM_TEMP, TRIM_VDD):
+            bench.select_range("2m")
+            lower = bench.trim(log)
+            f0_2m = bench.trim_responses[lower.code].f0
+            log(f"2m range trimmed to code {lower.code}: f0 {f0_2m / 1e6:.5g} MHz")
+            result["range_ratio"] = held.f0 / f0_2m
+    return result
 
 
 if __name__ == "__main__":
     main_for_range(f"trim at {TRIM_TEMP} C and {TRIM_VDD} V, then centre frequency and Q "
-                    "with the code held at the run's temperature and supply",
+                   f"with the code held at the run's temperature and supply; Q at code {MID_CODE} "
+                   "of the trim search",
                    measure)

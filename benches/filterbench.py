@@ -9,27 +9,21 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure.ac import MeasureError, read_ac, read_tran, read_wrdata, resonance  # noqa: E402
+from measure.ac import MeasureError, read_ac, read_tran, read_tran_vectors, read_wrdata, resonance  # noqa: E402
 from measure.envelope import envelope_tau  # noqa: E402
 from measure.noise import own_rms  # noqa: E402
+from measure.ranges import (EXPECTED_PEAK_PHASE_DEG, RANGES, SWEEP_POINTS_PER_DECADE, SWEEP_SPAN,  # noqa: E402
+                            TRIM_TEMP, TRIM_VDD)
 from measure.session import Session, SessionError  # noqa: E402
 from measure.trim import TrimError, search  # noqa: E402
 from measure.waves import read_named  # noqa: E402
 
-# phase of v(OUTP)-v(OUTN) over the input at f0 when the loop gain is under 1
-EXPECTED_PEAK_PHASE_DEG = 0.0
-
-TRIM_TEMP = 27
-TRIM_VDD = 3.3
 INPUT_DROP = 0.95
 SOURCE_OHMS = "1k"
 EDGE = "2n"
 SWITCH_EDGE = "5n"
 BURST_CYCLES = 20
 
-RANGES = {"2m": (0, 2e6), "20m": (1, 20e6)}
-SWEEP_SPAN = (0.2, 5.0)
-SWEEP_POINTS_PER_DECADE = 200
 NOISE_BAND = (0.1, 10.0)
 NOISE_POINTS_PER_DECADE = 50
 # both source resistors, 1 kohm a side
@@ -97,7 +91,7 @@ def run_from_environment():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    top = Path.cwd() / "cells" / "klobiquad.spice"
+    top = ROOT / "cells" / "klobiquad.spice"
     for path in (header, netlist, top):
         if not path.is_file():
             raise BenchError(f"{path}: no such file")
@@ -216,6 +210,7 @@ class Filterbench:
         self.session = session
         self.run = run
         self.count = 0
+        self.trim_responses = {}
         self.select_range(range_name)
 
     def select_range(self, range_name):
@@ -344,12 +339,14 @@ class Filterbench:
             raise BenchError(f"{noise_path.name} and {gain_path.name} are not on one frequency grid")
         return Noise(low, high, frequency, spectrum[:, 1], gain)
 
-    def tran(self, code, vdd, temp, stop, start, f_highest, **parameters):
+    def tran(self, code, vdd, temp, stop, start, f_highest, common=False, **parameters):
+        """Time and v(OUTP)-v(OUTN), and with common the output common mode after them."""
         step = 1.0 / (TRAN_POINTS_PER_PERIOD * f_highest)
         path = self.data_file("tran")
+        vectors = ["v(outp)-v(outn)", *(["(v(outp)+v(outn))/2"] if common else [])]
         self.solve(code, vdd, temp, ["destroy all", f"tran {step:.6g} {stop:.9g} {start:.9g} {step:.6g}",
-                                     f"wrdata {path} v(outp)-v(outn)"], **parameters)
-        return read_tran(path)
+                                     f"wrdata {path} {' '.join(vectors)}"], **parameters)
+        return read_tran_vectors(path, 2) if common else read_tran(path)
 
     def record(self, code, vdd, temp, stop, max_step, path, columns, **parameters):
         """A transient from zero with its expressions (columns, name to expression) written to
@@ -376,8 +373,13 @@ class Filterbench:
         return trim, held
 
     def trim(self, log):
+        """The trimmed code. The response at every code that the search ran stays in
+        trim_responses until the next trim."""
+        self.trim_responses = {}
+
         def evaluate(code):
             result = self.ac(code, TRIM_VDD, TRIM_TEMP)
+            self.trim_responses[code] = result
             log(f"trim {self.range_name} code {code}: f0 {result.f0 / 1e6:.5g} MHz, Q {result.q:.5g}, "
                 f"phase {result.phase_deg:.1f} deg{', inverted' if result.inverted else ''}")
             return result.q, result.inverted

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches import filterbench as fb  # noqa: E402
 from measure.ac import read_wrdata  # noqa: E402
-from measure.netlist import NetlistError, read_lines, subcircuits  # noqa: E402
+from measure.netlist import NetlistError, locate, read_lines, subcircuits  # noqa: E402
 from model.blocks import ModelError, load  # noqa: E402
 from model.figures import evaluate, worse  # noqa: E402
 
@@ -90,16 +90,12 @@ def netlist_wire_capacitance(netlist):
 def open_core(text):
     """kq_core's subcircuit, body copied line for line, with the biquad's inputs on held nets
     and nodes 1 and 2, the adder's outputs and the gain stage's outputs as ports."""
-    lines = text.split("\n")
-    starts = [index for index, line in enumerate(lines) if re.match(r"(?i)\.subckt\s+kq_core\s", line)]
-    if len(starts) != 1:
-        raise fb.BenchError(f"{len(starts)} definitions of kq_core, one expected")
-    start = starts[0]
-    ends = [index for index in range(start + 1, len(lines)) if re.match(r"(?i)\.ends\b", lines[index])]
-    if not ends:
-        raise fb.BenchError("kq_core has no .ends")
-    body = lines[start + 1:ends[0]]
-    ports = lines[start].split()[2:]
+    try:
+        header, first, last = locate(text, "kq_core", "kq_core")
+    except NetlistError as error:
+        raise fb.BenchError(str(error)) from None
+    body = text.split("\n")[first:last]
+    ports = header.split()[2:]
 
     words = [re.sub(r"\s[;$].*", "", line).split() for line in body]
     biquads = [index for index, line in enumerate(words) if line[-1:] and line[-1].lower() == "kq_biquad"]
@@ -377,7 +373,7 @@ def range_model(run, range_name):
 
 def measure(run):
     printed, errors = {}, {}
-    for range_name in ("2m", "20m"):
+    for range_name in fb.RANGES:
         data, model = range_model(run, range_name)
         (run.folder / f"model_{range_name}.json").write_text(
             json.dumps({**model, "trim_evaluations": data["trim_evaluations"]}, indent=1) + "\n")

@@ -1,7 +1,7 @@
 import argparse
 
 from filterbench import RAMP_RUN, RANGES, BenchError, Filterbench, log, main, open_session, write_deck
-from measure.netlist import devices, read_lines, subcircuits
+from measure.netlist import devices, read_lines, read_own_lines, subcircuits
 from measure.optable import MOS_PARAMETERS, NPN_PARAMETERS, least, margins, markdown, parse_show
 
 # the middle of the trim range, as the headroom budget was set
@@ -12,7 +12,7 @@ KINDS = {"npn13g2": ("q", "qnpn13g2", NPN_PARAMETERS),
 
 
 def core_devices(run):
-    definitions = subcircuits(read_lines(run.netlist) + read_lines(run.top))
+    definitions = subcircuits(read_lines(run.netlist) + read_own_lines(run.top))
     ports = ["vcc", "0", "inp", "inn", "outp", "outn", "range"] + [f"qtrim{bit}" for bit in range(6)]
     names = []
     for kind, (letter, inner, parameters) in KINDS.items():

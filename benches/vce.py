@@ -5,7 +5,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches import filterbench as fb  # noqa: E402
 from measure.ac import read_wrdata  # noqa: E402
-from measure.netlist import devices, read_lines, subcircuits  # noqa: E402
+from measure.netlist import devices, read_lines, read_own_lines, subcircuits  # noqa: E402
 
 # both ends of the input common-mode window, below VCC
 INPUT_DROPS = (0.70, 1.25)
@@ -15,7 +15,7 @@ PERIODS = 3
 
 
 def npn_nodes(run):
-    definitions = subcircuits(read_lines(run.netlist) + read_lines(run.top))
+    definitions = subcircuits(read_lines(run.netlist) + read_own_lines(run.top))
     ports = ["vcc", "0", "inp", "inn", "outp", "outn", "range"] + [f"qtrim{bit}" for bit in range(6)]
     found = devices(definitions, "klobiquad", ports, "xdut.", "npn13g2")
     if not found:

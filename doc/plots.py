@@ -20,10 +20,10 @@ sys.path.insert(0, str(ROOT))
 
 from measure.ac import MeasureError, read_ac  # noqa: E402
 from measure.noise import BOLTZMANN  # noqa: E402
+from measure.ranges import NOMINAL_HZ, TRIM_TEMP, TRIM_VDD  # noqa: E402
 from measure.trim import TARGET_Q  # noqa: E402
 from model.blocks import RANGES, ModelError, load  # noqa: E402
 from model.figures import BAND, THD_TARGET, noise  # noqa: E402
-from model.loop import NOMINAL_HZ  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "C0", "slow_cold": "C1", "fast_hot": "C3"}
@@ -189,7 +189,7 @@ def held_q_f0(arguments):
                               color=COLOURS[corner])
         axes.grid(True, alpha=0.3)
         axes.margins(y=0.12)
-    q_axes.set_ylabel("Q, code held\nfrom 27 C, 3.3 V", fontsize=8)
+    q_axes.set_ylabel(f"Q, code held\nfrom {TRIM_TEMP} C, {TRIM_VDD} V", fontsize=8)
     f0_axes.set_ylabel("f0 / nominal, untrimmed", fontsize=8)
     f0_axes.set_xlabel("temperature (C)")
 
@@ -279,8 +279,8 @@ FIGURES = {"held_q_f0.png": held_q_f0, "response.png": response, "q_code.png": q
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--spec", default="build/signoff/klobiquad/spec", type=Path)
-    parser.add_argument("--out", default="doc/figures", type=Path)
+    parser.add_argument("--spec", default=ROOT / "build" / "signoff" / "klobiquad" / "spec", type=Path)
+    parser.add_argument("--out", default=ROOT / "doc" / "figures", type=Path)
     parser.add_argument("--run", default="signoff run signoff/klobiquad.toml",
                         help="the run that made the data, printed on each figure")
     parser.add_argument("--source", default="extracted core", choices=SOURCES,

@@ -50,6 +50,15 @@ def read_tran(path):
     return data[:, 0], data[:, 1]
 
 
+def read_tran_vectors(path, count):
+    """Time and `count` vectors of a wrdata file that repeats the time before each vector."""
+    data = read_wrdata(path, 2 * count)
+    for column in range(2, 2 * count, 2):
+        if not np.array_equal(data[:, column], data[:, 0]):
+            raise MeasureError(f"{path}: column {column + 1} is not the time of column 1")
+    return data[:, 0], *(data[:, column] for column in range(1, 2 * count, 2))
+
+
 @dataclass
 class Resonance:
     f0: float

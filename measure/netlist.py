@@ -6,66 +6,110 @@ class NetlistError(Exception):
     pass
 
 
-def read_lines(path, seen=None):
-    """Lines of a SPICE file with continuations joined, comments dropped and .include read in."""
-    path = Path(path)
-    seen = set() if seen is None else seen
-    if not path.is_file():
-        raise NetlistError(f"{path}: no such file")
-    if path.resolve() in seen:
-        return []
-    seen.add(path.resolve())
-    joined = []
-    for raw in path.read_text(errors="replace").split("\n"):
+def _statements(text, where):
+    """(first line, last line, statement) of each statement in SPICE text, lines counted from 0,
+    with continuations joined and comments dropped."""
+    found = []
+    for number, raw in enumerate(text.split("\n")):
         line = re.sub(r"\s(\$|;).*$|^;.*$", "", raw).rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         if line.startswith("+"):
-            if not joined:
-                raise NetlistError(f"{path}: continuation line with nothing before it")
-            joined[-1] += " " + line[1:].strip()
+            if not found:
+                raise NetlistError(f"{where}: continuation line with nothing before it")
+            first, _, statement = found[-1]
+            found[-1] = (first, number, f"{statement} {line[1:].strip()}")
         else:
-            joined.append(line.strip())
+            found.append((number, number, line.strip()))
+    return found
+
+
+def _read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such file")
+    return path, [statement for _, _, statement in _statements(path.read_text(errors="replace"), path)]
+
+
+def _include(line):
+    match = re.match(r"""(?i)\.inc\w*\s+['"]?([^'"\s]+)""", line)
+    return Path(match[1]) if match else None
+
+
+def read_lines(path, seen=None):
+    """Lines of a SPICE file with continuations joined, comments dropped and .include read in."""
+    path = Path(path)
+    seen = set() if seen is None else seen
+    if path.is_file() and path.resolve() in seen:
+        return []
+    path, statements = _read(path)
+    seen.add(path.resolve())
     lines = []
-    for line in joined:
-        match = re.match(r"""(?i)\.inc\w*\s+['"]?([^'"\s]+)""", line)
-        if match:
-            name = Path(match[1])
-            lines += read_lines(name if name.is_absolute() else path.parent / name, seen)
-        else:
+    for line in statements:
+        name = _include(line)
+        if name is None:
             lines.append(line)
+        else:
+            lines += read_lines(name if name.is_absolute() else path.parent / name, seen)
     return lines
 
 
-def subcircuits(lines):
-    """{name: (ports, [instance lines])}, names in lower case. As in ngspice, the first
-    definition of a name is kept and a later one is read but dropped, so an extracted cell
-    included ahead of the schematic stands for it."""
-    found, current = {}, None
-    for line in lines:
+def read_own_lines(path):
+    """Lines of one SPICE file as read_lines gives them, with its .include lines left out. A
+    bench reads its top cell so, since the netlist that it is given stands for those includes."""
+    _, statements = _read(path)
+    return [line for line in statements if _include(line) is None]
+
+
+def _blocks(lines, where=None):
+    """(name in lower case, index of the .subckt line, index of its .ends line) of every
+    definition. A name defined twice fails, because ngspice keeps the first definition and
+    other tools the last, so which one a reader means is never clear."""
+    at = f"{where}: " if where else ""
+    found, start = {}, None
+    for index, line in enumerate(lines):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
-            if current is not None:
-                raise NetlistError(f"nested .subckt {words[1]} inside {current}")
             if len(words) < 2:
-                raise NetlistError(f"'{line}': .subckt without a name")
-            current = words[1].lower()
-            ports = [word.lower() for word in words[2:] if "=" not in word and word.lower() != "params:"]
-            if current in found:
-                found[f"{current} (repeated)"] = (ports, [])
-                current = f"{current} (repeated)"
-            else:
-                found[current] = (ports, [])
+                raise NetlistError(f"{at}'{line}': .subckt without a name")
+            if start is not None:
+                raise NetlistError(f"{at}nested .subckt {words[1]} inside {lines[start].split()[1]}")
+            start = index
         elif keyword == ".ends":
-            if current is None:
-                raise NetlistError(".ends without .subckt")
-            current = None
-        elif current is not None and keyword[0] in "xqmrcdl":
-            found[current][1].append(line)
-    if current is not None:
-        raise NetlistError(f".subckt {current} has no .ends")
-    return {name: value for name, value in found.items() if not name.endswith(" (repeated)")}
+            if start is None:
+                raise NetlistError(f"{at}.ends without .subckt")
+            name = lines[start].split()[1].lower()
+            if name in found:
+                raise NetlistError(f"{at}.subckt {name} is defined twice")
+            found[name] = (start, index)
+            start = None
+    if start is not None:
+        raise NetlistError(f"{at}.subckt {lines[start].split()[1]} has no .ends")
+    return [(name, first, last) for name, (first, last) in found.items()]
+
+
+def subcircuits(lines):
+    """{name: (ports, [instance lines])}, names in lower case. A name defined twice fails."""
+    found = {}
+    for name, first, last in _blocks(lines):
+        words = lines[first].split()
+        ports = [word.lower() for word in words[2:] if "=" not in word and word.lower() != "params:"]
+        body = [line for line in lines[first + 1:last] if line.split()[0][0].lower() in "xqmrcdl"]
+        found[name] = (ports, body)
+    return found
+
+
+def locate(text, name, where="text"):
+    """(.subckt statement, first body line, .ends line) of subcircuit `name` in SPICE text, lines
+    counted from 0, so that the body can be copied line for line. A name that is missing or
+    defined twice fails."""
+    statements = _statements(text, where)
+    lines = [statement for _, _, statement in statements]
+    for found, first, last in _blocks(lines, where):
+        if found == name.lower():
+            return lines[first], statements[first][1] + 1, statements[last][0]
+    raise NetlistError(f"{where}: no .subckt {name}")
 
 
 def _instance(line):

@@ -6,9 +6,11 @@ import numpy as np
 
 from measure.ac import MeasureError
 from measure.envelope import envelope_tau
+from measure.ranges import NOMINAL_HZ
 from measure.waves import last_exit, read_run
 
-RANGES = ("20m", "2m")
+# higher range first
+RANGES = tuple(sorted(NOMINAL_HZ, key=NOMINAL_HZ.get, reverse=True))
 COLUMNS = ("diff", "common")
 INFO_KEYS = ("f0_hz", "burst_start_s", "burst_cycles")
 DIFFERENTIAL_BAND = 10e-6

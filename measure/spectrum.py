@@ -73,6 +73,12 @@ def selectivity_db(time, value, f0, periods):
     return 20 * math.log10(centre / side)
 
 
+def mean_level(time, value, base_frequency, periods):
+    """Mean of a record over its last `periods` whole periods of base_frequency."""
+    _, samples = window(time, value, base_frequency, periods)
+    return float(np.mean(samples))
+
+
 def worst(values, higher_is_better=True):
     """Name and value of the worst entry of a {name: value} mapping."""
     if not values:

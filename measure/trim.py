@@ -4,6 +4,8 @@ TARGET_Q = 9.5
 LOWEST_CODE = 0
 HIGHEST_CODE = 63
 MAX_EVALUATIONS = 8
+# the bisection's first code, so every search evaluates it
+MID_CODE = (LOWEST_CODE + HIGHEST_CODE + 1) // 2
 
 
 class TrimError(Exception):
@@ -73,3 +75,12 @@ def search(evaluate, target=TARGET_Q, lowest=LOWEST_CODE, highest=HIGHEST_CODE,
 
     return TrimResult(code=chosen.code, q=chosen.q, inverted=chosen.inverted,
                       evaluations=list(seen.values()))
+
+
+def evaluated(result, code):
+    """The search's own evaluation of a code."""
+    for evaluation in result.evaluations:
+        if evaluation.code == code:
+            return evaluation
+    codes = ", ".join(str(evaluation.code) for evaluation in result.evaluations) or "none"
+    raise TrimError(f"the search never evaluated code {code} (it evaluated {codes})")

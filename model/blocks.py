@@ -7,7 +7,9 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-RANGES = ("2m", "20m")
+from measure import ranges
+
+RANGES = tuple(ranges.RANGES)
 CURVES = ("g1", "g3", "load1", "g2", "load2", "gain", "adder")
 LAGGED = ("g1", "g3", "g2", "gain")
 MIN_POINTS = 9

@@ -5,15 +5,11 @@ import numpy as np
 
 from measure.ac import MeasureError, resonance as peak_of
 from measure.noise import BOLTZMANN
+from measure.ranges import EXPECTED_PEAK_PHASE_DEG, NOMINAL_HZ, SWEEP_POINTS_PER_DECADE, SWEEP_SPAN
 from measure.trim import TrimError, search
 from model.blocks import ModelError
 
 ELECTRON = 1.602176634e-19
-
-NOMINAL_HZ = {"2m": 2e6, "20m": 20e6}
-SWEEP_SPAN = (0.2, 5.0)
-SWEEP_POINTS_PER_DECADE = 200
-EXPECTED_PEAK_PHASE_DEG = 0.0
 
 # emitter area ratio of each pair's halves: g1 and g3 are 1:4 doublets, g2 a plain pair
 AREA_RATIOS = {"g1": 4.0, "g3": 4.0, "g2": 1.0}

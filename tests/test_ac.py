@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.ac import MeasureError, read_ac, read_tran, resonance
+from measure.ac import MeasureError, read_ac, read_tran, read_tran_vectors, resonance
 
 CASES = Path(__file__).parent / "cases"
 Q0 = 0.7071
@@ -116,3 +116,24 @@ def test_bad_ac_files_raise(name, message):
 def test_tran_time_must_rise():
     with pytest.raises(MeasureError, match="does not rise"):
         read_tran(CASES / "tran_time_backwards.txt")
+
+
+def test_tran_vectors_each_after_its_time(tmp_path):
+    time = np.linspace(0, 1e-6, 11)
+    path = tmp_path / "tran.txt"
+    np.savetxt(path, np.column_stack([time, 2 * time, time, 3 - time]))
+    read_time, first, second = read_tran_vectors(path, 2)
+    assert np.allclose(read_time, time)
+    assert np.allclose(first, 2 * time)
+    assert np.allclose(second, 3 - time)
+
+
+def test_tran_vectors_on_different_times_or_too_few_columns_fail(tmp_path):
+    time = np.linspace(0, 1e-6, 11)
+    path = tmp_path / "tran.txt"
+    np.savetxt(path, np.column_stack([time, 2 * time, time * 1.01, 3 - time]))
+    with pytest.raises(MeasureError, match="not the time"):
+        read_tran_vectors(path, 2)
+    np.savetxt(path, np.column_stack([time, 2 * time]))
+    with pytest.raises(MeasureError, match="columns"):
+        read_tran_vectors(path, 2)

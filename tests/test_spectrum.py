@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure.ac import MeasureError
-from measure.spectrum import hd3_dbc, selectivity_db, tone, window, worst
+from measure.spectrum import hd3_dbc, mean_level, selectivity_db, tone, window, worst
 
 F0 = 20e6
 
@@ -95,3 +95,19 @@ def test_garbled_record_raises():
         hd3_dbc(time, value, F0, 8)
     with pytest.raises(MeasureError, match="matching"):
         hd3_dbc(time[:-3], value, F0, 8)
+
+
+def test_mean_level_over_whole_periods():
+    time = uneven_time(1e-6)
+    # a start-up ramp that is over before the last four periods, under a level with a large tone
+    value = 2.5 + 0.4 * np.sin(2 * math.pi * F0 * time) - 0.3 * np.exp(-time / 20e-9)
+    assert mean_level(time, value, F0, 4) == pytest.approx(2.5, abs=1e-5)
+    assert mean_level(time, 2 * value, F0, 4) == pytest.approx(5.0, abs=1e-5)
+
+
+def test_mean_level_of_a_short_or_garbled_record_fails():
+    time = uneven_time(1e-7)
+    with pytest.raises(MeasureError, match="shorter"):
+        mean_level(time, np.ones_like(time), F0, 4)
+    with pytest.raises(MeasureError):
+        mean_level(time[::-1], np.ones_like(time), F0, 1)

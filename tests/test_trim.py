@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from measure.trim import MAX_EVALUATIONS, TARGET_Q, TrimError, search
+from measure.trim import MAX_EVALUATIONS, MID_CODE, TARGET_Q, TrimError, evaluated, search
 
 Q0 = 0.7071
 
@@ -105,3 +105,29 @@ def test_bad_q_raises():
 def test_evaluation_limit_is_enforced():
     with pytest.raises(TrimError, match="evaluations"):
         search(loop_model(0.85), max_evaluations=3)
+
+
+# Q at the held middle code
+
+@pytest.mark.parametrize("boundary", range(65))
+def test_every_search_evaluates_the_middle_code_first(boundary):
+    values = {code: (5.0 + (10.0 if code >= boundary else 0.0) + 0.01 * code, False)
+              for code in range(64)}
+    result = search(table_model(values))
+    assert MID_CODE == 32
+    assert result.evaluations[0].code == MID_CODE
+    assert evaluated(result, MID_CODE).q == pytest.approx(values[MID_CODE][0])
+
+
+def test_middle_code_q_is_its_own_not_the_trimmed_one():
+    evaluate = loop_model(0.80)
+    result = search(evaluate)
+    assert result.code != MID_CODE
+    assert evaluated(result, MID_CODE).q == pytest.approx(evaluate(MID_CODE)[0])
+    assert evaluated(result, MID_CODE).q != pytest.approx(result.q)
+
+
+def test_a_code_the_search_never_ran_fails():
+    result = search(loop_model(0.80), lowest=0, highest=31)
+    with pytest.raises(TrimError, match="never evaluated code 32"):
+        evaluated(result, MID_CODE)
