@@ -6,19 +6,73 @@
 * Each half has its own tail, since a shared emitter would make the doublet one plain pair.
 * The 1:4 halves have equal current density at balance and together give 0.64 of a plain
 * pair's gm, so the doublet's current sets a1 and Q0 as before.
-xq1a N1N EP TAIL1A GND npn13G2 Nx=10 selft=0 ; half A, area 1, 10 tail fingers over 5 units = 28 uA, RE/re 0.3 % (npn13g2_nx10.csv row 66)
-xq1b N1P EN TAIL1A GND npn13G2 Nx=10 selft=0 ; half A, area 4
-xq1c N1P EN TAIL1A GND npn13G2 Nx=10 selft=0
-xq1d N1P EN TAIL1A GND npn13G2 Nx=10 selft=0
-xq1e N1P EN TAIL1A GND npn13G2 Nx=10 selft=0
-xq1f N1N EP TAIL1B GND npn13G2 Nx=10 selft=0 ; half B, area 4
-xq1g N1N EP TAIL1B GND npn13G2 Nx=10 selft=0
-xq1h N1N EP TAIL1B GND npn13G2 Nx=10 selft=0
-xq1i N1N EP TAIL1B GND npn13G2 Nx=10 selft=0
-xq1j N1P EN TAIL1B GND npn13G2 Nx=10 selft=0 ; half B, area 1
+* The kit draws one area error for every npn13G2 instance whatever its Nx, so each half is
+* built from many units to average the ratio's error: ten Nx=1 for area 1 and twenty Nx=2
+* for area 4, at one current density. Five Nx=2 for area 1 left g1's share of the 1/Q spread
+* at 0.030 rms (note on the doublet splits).
+xq1a1 N1N EP TAIL1A GND npn13G2 Nx=1 selft=0 ; half A, area 1, 2.8 uA, npn13g2_nx1.csv row 56
+xq1a2 N1N EP TAIL1A GND npn13G2 Nx=1 selft=0
+xq1a3 N1N EP TAIL1A GND npn13G2 Nx=1 selft=0
+xq1a4 N1N EP TAIL1A GND npn13G2 Nx=1 selft=0
+xq1a5 N1N EP TAIL1A GND npn13G2 Nx=1 selft=0
+xq1a6 N1N EP TAIL1A GND npn13G2 Nx=1 selft=0
+xq1a7 N1N EP TAIL1A GND npn13G2 Nx=1 selft=0
+xq1a8 N1N EP TAIL1A GND npn13G2 Nx=1 selft=0
+xq1a9 N1N EP TAIL1A GND npn13G2 Nx=1 selft=0
+xq1a10 N1N EP TAIL1A GND npn13G2 Nx=1 selft=0
+xq1b1 N1P EN TAIL1A GND npn13G2 Nx=2 selft=0 ; half A, area 4, 5.7 uA, the density of npn13g2_nx10.csv row 66
+xq1b2 N1P EN TAIL1A GND npn13G2 Nx=2 selft=0
+xq1b3 N1P EN TAIL1A GND npn13G2 Nx=2 selft=0
+xq1b4 N1P EN TAIL1A GND npn13G2 Nx=2 selft=0
+xq1b5 N1P EN TAIL1A GND npn13G2 Nx=2 selft=0
+xq1b6 N1P EN TAIL1A GND npn13G2 Nx=2 selft=0
+xq1b7 N1P EN TAIL1A GND npn13G2 Nx=2 selft=0
+xq1b8 N1P EN TAIL1A GND npn13G2 Nx=2 selft=0
+xq1b9 N1P EN TAIL1A GND npn13G2 Nx=2 selft=0
+xq1b10 N1P EN TAIL1A GND npn13G2 Nx=2 selft=0
+xq1b11 N1P EN TAIL1A GND npn13G2 Nx=2 selft=0
+xq1b12 N1P EN TAIL1A GND npn13G2 Nx=2 selft=0
+xq1b13 N1P EN TAIL1A GND npn13G2 Nx=2 selft=0
+xq1b14 N1P EN TAIL1A GND npn13G2 Nx=2 selft=0
+xq1b15 N1P EN TAIL1A GND npn13G2 Nx=2 selft=0
+xq1b16 N1P EN TAIL1A GND npn13G2 Nx=2 selft=0
+xq1b17 N1P EN TAIL1A GND npn13G2 Nx=2 selft=0
+xq1b18 N1P EN TAIL1A GND npn13G2 Nx=2 selft=0
+xq1b19 N1P EN TAIL1A GND npn13G2 Nx=2 selft=0
+xq1b20 N1P EN TAIL1A GND npn13G2 Nx=2 selft=0
+xq1c1 N1N EP TAIL1B GND npn13G2 Nx=2 selft=0 ; half B, area 4
+xq1c2 N1N EP TAIL1B GND npn13G2 Nx=2 selft=0
+xq1c3 N1N EP TAIL1B GND npn13G2 Nx=2 selft=0
+xq1c4 N1N EP TAIL1B GND npn13G2 Nx=2 selft=0
+xq1c5 N1N EP TAIL1B GND npn13G2 Nx=2 selft=0
+xq1c6 N1N EP TAIL1B GND npn13G2 Nx=2 selft=0
+xq1c7 N1N EP TAIL1B GND npn13G2 Nx=2 selft=0
+xq1c8 N1N EP TAIL1B GND npn13G2 Nx=2 selft=0
+xq1c9 N1N EP TAIL1B GND npn13G2 Nx=2 selft=0
+xq1c10 N1N EP TAIL1B GND npn13G2 Nx=2 selft=0
+xq1c11 N1N EP TAIL1B GND npn13G2 Nx=2 selft=0
+xq1c12 N1N EP TAIL1B GND npn13G2 Nx=2 selft=0
+xq1c13 N1N EP TAIL1B GND npn13G2 Nx=2 selft=0
+xq1c14 N1N EP TAIL1B GND npn13G2 Nx=2 selft=0
+xq1c15 N1N EP TAIL1B GND npn13G2 Nx=2 selft=0
+xq1c16 N1N EP TAIL1B GND npn13G2 Nx=2 selft=0
+xq1c17 N1N EP TAIL1B GND npn13G2 Nx=2 selft=0
+xq1c18 N1N EP TAIL1B GND npn13G2 Nx=2 selft=0
+xq1c19 N1N EP TAIL1B GND npn13G2 Nx=2 selft=0
+xq1c20 N1N EP TAIL1B GND npn13G2 Nx=2 selft=0
+xq1d1 N1P EN TAIL1B GND npn13G2 Nx=1 selft=0 ; half B, area 1
+xq1d2 N1P EN TAIL1B GND npn13G2 Nx=1 selft=0
+xq1d3 N1P EN TAIL1B GND npn13G2 Nx=1 selft=0
+xq1d4 N1P EN TAIL1B GND npn13G2 Nx=1 selft=0
+xq1d5 N1P EN TAIL1B GND npn13G2 Nx=1 selft=0
+xq1d6 N1P EN TAIL1B GND npn13G2 Nx=1 selft=0
+xq1d7 N1P EN TAIL1B GND npn13G2 Nx=1 selft=0
+xq1d8 N1P EN TAIL1B GND npn13G2 Nx=1 selft=0
+xq1d9 N1P EN TAIL1B GND npn13G2 Nx=1 selft=0
+xq1d10 N1P EN TAIL1B GND npn13G2 Nx=1 selft=0
 
 * diode loads at the density of g1, carrying the collector currents of g1 and g3
-xd1a VCC VCC N1P GND npn13G2 Nx=10 selft=0 ; 28 uA each, RE/re 0.3 % as xq1a
+xd1a VCC VCC N1P GND npn13G2 Nx=10 selft=0 ; 28 uA each, RE/re 0.3 % as the units of g1
 xd1b VCC VCC N1P GND npn13G2 Nx=10 selft=0
 xd1c VCC VCC N1P GND npn13G2 Nx=10 selft=0
 xd1d VCC VCC N1P GND npn13G2 Nx=10 selft=0
@@ -45,17 +99,67 @@ xq2f N2P N1N TAIL2 GND npn13G2 Nx=10 selft=0
 xq2g N2P N1N TAIL2 GND npn13G2 Nx=10 selft=0
 xq2h N2P N1N TAIL2 GND npn13G2 Nx=10 selft=0
 
-* g3, feedback from node 2 into node 1, a 1:4 doublet as g1
-xq3a N1P N2P TAIL3A GND npn13G2 Nx=10 selft=0 ; half A, area 1, 17 uA, RE/re 0.19 % (npn13g2_nx10.csv row 64)
-xq3b N1N N2N TAIL3A GND npn13G2 Nx=10 selft=0 ; half A, area 4
-xq3c N1N N2N TAIL3A GND npn13G2 Nx=10 selft=0
-xq3d N1N N2N TAIL3A GND npn13G2 Nx=10 selft=0
-xq3e N1N N2N TAIL3A GND npn13G2 Nx=10 selft=0
-xq3f N1P N2P TAIL3B GND npn13G2 Nx=10 selft=0 ; half B, area 4
-xq3g N1P N2P TAIL3B GND npn13G2 Nx=10 selft=0
-xq3h N1P N2P TAIL3B GND npn13G2 Nx=10 selft=0
-xq3i N1P N2P TAIL3B GND npn13G2 Nx=10 selft=0
-xq3j N1N N2N TAIL3B GND npn13G2 Nx=10 selft=0 ; half B, area 1
+* g3, feedback from node 2 into node 1, a 1:4 doublet built as g1
+xq3a1 N1P N2P TAIL3A GND npn13G2 Nx=1 selft=0 ; half A, area 1, 1.7 uA, npn13g2_nx1.csv row 54
+xq3a2 N1P N2P TAIL3A GND npn13G2 Nx=1 selft=0
+xq3a3 N1P N2P TAIL3A GND npn13G2 Nx=1 selft=0
+xq3a4 N1P N2P TAIL3A GND npn13G2 Nx=1 selft=0
+xq3a5 N1P N2P TAIL3A GND npn13G2 Nx=1 selft=0
+xq3a6 N1P N2P TAIL3A GND npn13G2 Nx=1 selft=0
+xq3a7 N1P N2P TAIL3A GND npn13G2 Nx=1 selft=0
+xq3a8 N1P N2P TAIL3A GND npn13G2 Nx=1 selft=0
+xq3a9 N1P N2P TAIL3A GND npn13G2 Nx=1 selft=0
+xq3a10 N1P N2P TAIL3A GND npn13G2 Nx=1 selft=0
+xq3b1 N1N N2N TAIL3A GND npn13G2 Nx=2 selft=0 ; half A, area 4, 3.4 uA, the density of npn13g2_nx10.csv row 64
+xq3b2 N1N N2N TAIL3A GND npn13G2 Nx=2 selft=0
+xq3b3 N1N N2N TAIL3A GND npn13G2 Nx=2 selft=0
+xq3b4 N1N N2N TAIL3A GND npn13G2 Nx=2 selft=0
+xq3b5 N1N N2N TAIL3A GND npn13G2 Nx=2 selft=0
+xq3b6 N1N N2N TAIL3A GND npn13G2 Nx=2 selft=0
+xq3b7 N1N N2N TAIL3A GND npn13G2 Nx=2 selft=0
+xq3b8 N1N N2N TAIL3A GND npn13G2 Nx=2 selft=0
+xq3b9 N1N N2N TAIL3A GND npn13G2 Nx=2 selft=0
+xq3b10 N1N N2N TAIL3A GND npn13G2 Nx=2 selft=0
+xq3b11 N1N N2N TAIL3A GND npn13G2 Nx=2 selft=0
+xq3b12 N1N N2N TAIL3A GND npn13G2 Nx=2 selft=0
+xq3b13 N1N N2N TAIL3A GND npn13G2 Nx=2 selft=0
+xq3b14 N1N N2N TAIL3A GND npn13G2 Nx=2 selft=0
+xq3b15 N1N N2N TAIL3A GND npn13G2 Nx=2 selft=0
+xq3b16 N1N N2N TAIL3A GND npn13G2 Nx=2 selft=0
+xq3b17 N1N N2N TAIL3A GND npn13G2 Nx=2 selft=0
+xq3b18 N1N N2N TAIL3A GND npn13G2 Nx=2 selft=0
+xq3b19 N1N N2N TAIL3A GND npn13G2 Nx=2 selft=0
+xq3b20 N1N N2N TAIL3A GND npn13G2 Nx=2 selft=0
+xq3c1 N1P N2P TAIL3B GND npn13G2 Nx=2 selft=0 ; half B, area 4
+xq3c2 N1P N2P TAIL3B GND npn13G2 Nx=2 selft=0
+xq3c3 N1P N2P TAIL3B GND npn13G2 Nx=2 selft=0
+xq3c4 N1P N2P TAIL3B GND npn13G2 Nx=2 selft=0
+xq3c5 N1P N2P TAIL3B GND npn13G2 Nx=2 selft=0
+xq3c6 N1P N2P TAIL3B GND npn13G2 Nx=2 selft=0
+xq3c7 N1P N2P TAIL3B GND npn13G2 Nx=2 selft=0
+xq3c8 N1P N2P TAIL3B GND npn13G2 Nx=2 selft=0
+xq3c9 N1P N2P TAIL3B GND npn13G2 Nx=2 selft=0
+xq3c10 N1P N2P TAIL3B GND npn13G2 Nx=2 selft=0
+xq3c11 N1P N2P TAIL3B GND npn13G2 Nx=2 selft=0
+xq3c12 N1P N2P TAIL3B GND npn13G2 Nx=2 selft=0
+xq3c13 N1P N2P TAIL3B GND npn13G2 Nx=2 selft=0
+xq3c14 N1P N2P TAIL3B GND npn13G2 Nx=2 selft=0
+xq3c15 N1P N2P TAIL3B GND npn13G2 Nx=2 selft=0
+xq3c16 N1P N2P TAIL3B GND npn13G2 Nx=2 selft=0
+xq3c17 N1P N2P TAIL3B GND npn13G2 Nx=2 selft=0
+xq3c18 N1P N2P TAIL3B GND npn13G2 Nx=2 selft=0
+xq3c19 N1P N2P TAIL3B GND npn13G2 Nx=2 selft=0
+xq3c20 N1P N2P TAIL3B GND npn13G2 Nx=2 selft=0
+xq3d1 N1N N2N TAIL3B GND npn13G2 Nx=1 selft=0 ; half B, area 1
+xq3d2 N1N N2N TAIL3B GND npn13G2 Nx=1 selft=0
+xq3d3 N1N N2N TAIL3B GND npn13G2 Nx=1 selft=0
+xq3d4 N1N N2N TAIL3B GND npn13G2 Nx=1 selft=0
+xq3d5 N1N N2N TAIL3B GND npn13G2 Nx=1 selft=0
+xq3d6 N1N N2N TAIL3B GND npn13G2 Nx=1 selft=0
+xq3d7 N1N N2N TAIL3B GND npn13G2 Nx=1 selft=0
+xq3d8 N1N N2N TAIL3B GND npn13G2 Nx=1 selft=0
+xq3d9 N1N N2N TAIL3B GND npn13G2 Nx=1 selft=0
+xq3d10 N1N N2N TAIL3B GND npn13G2 Nx=1 selft=0
 
 * node 2 loads, a fixed part from a diode on TAILF and a part set by the common-mode loop
 * The fixed part carries three quarters of g2's current, which lowers the loop's gain and

@@ -57,7 +57,8 @@ xmt2 T2 IB2 GND GND sg13_hv_nmos w=396u l=4u ng=33 ad=158p as=158p pd=818u ps=81
 xmt3a T3A IB2 GND GND sg13_hv_nmos w=72u l=4u ng=6 ad=29p as=29p pd=149u ps=149u ; g3 doublet half, 6 fingers
 xmt3b T3B IB2 GND GND sg13_hv_nmos w=72u l=4u ng=6 ad=29p as=29p pd=149u ps=149u
 xmtc TCM IB2 GND GND sg13_hv_nmos w=24u l=4u ng=2 ad=9.6p as=9.6p pd=50u ps=50u ; common-mode loop tail, 2 fingers
-xmtf TF IB2 GND GND sg13_hv_nmos w=12u l=4u ng=1 ad=4.8p as=4.8p pd=25u ps=25u ; fixed part of the node 2 loads, 1 finger
+* xmtf has two half-width fingers rather than one, so that its centroid can lie on xmb2's.
+xmtf TF IB2 GND GND sg13_hv_nmos w=12u l=4u ng=2 ad=4.8p as=4.8p pd=25u ps=25u ; fixed part of the node 2 loads, one finger's width
 
 * IB1 sinks, 10 uA finger
 xmb1 IB1 IB1 GND GND sg13_hv_nmos w=10u l=2u ng=2 ad=4p as=4p pd=22u ps=22u ; 20 uA
@@ -71,10 +72,10 @@ xmcs VCAS IB1 GND GND sg13_hv_nmos w=5u l=2u ng=1 ad=2p as=2p pd=11u ps=11u ; ca
 xrcas VCC VCAS GND rppd w=1u l=11.5u ; 3 kohm at 10 uA
 
 * dummies as drawn, every terminal on GND
-xdq1 GND GND GND GND npn13G2 Nx=10 selft=0
-xdq2 GND GND GND GND npn13G2 Nx=10 selft=0
-xdq3 GND GND GND GND npn13G2 Nx=10 selft=0
-xdq4 GND GND GND GND npn13G2 Nx=10 selft=0
+xdq1 GND GND GND GND npn13G2 Nx=5 selft=0
+xdq2 GND GND GND GND npn13G2 Nx=5 selft=0
+xdq3 GND GND GND GND npn13G2 Nx=5 selft=0
+xdq4 GND GND GND GND npn13G2 Nx=5 selft=0
 xdq5 GND GND GND GND npn13G2 Nx=10 selft=0
 xdq6 GND GND GND GND npn13G2 Nx=10 selft=0
 xdq7 GND GND GND GND npn13G2 Nx=10 selft=0
@@ -83,16 +84,20 @@ xdq9 GND GND GND GND npn13G2 Nx=10 selft=0
 xdq10 GND GND GND GND npn13G2 Nx=10 selft=0
 xdq11 GND GND GND GND npn13G2 Nx=10 selft=0
 xdq12 GND GND GND GND npn13G2 Nx=10 selft=0
-xdq13 GND GND GND GND npn13G2 Nx=10 selft=0
-xdq14 GND GND GND GND npn13G2 Nx=10 selft=0
-xdq15 GND GND GND GND npn13G2 Nx=10 selft=0
-xdq16 GND GND GND GND npn13G2 Nx=10 selft=0
-xdq17 GND GND GND GND npn13G2 Nx=10 selft=0
-xdq18 GND GND GND GND npn13G2 Nx=10 selft=0
-xdq19 GND GND GND GND npn13G2 Nx=10 selft=0
-xdq20 GND GND GND GND npn13G2 Nx=10 selft=0
-xdq21 GND GND GND GND npn13G2 Nx=10 selft=0
-xdq22 GND GND GND GND npn13G2 Nx=10 selft=0
+xdq13 GND GND GND GND npn13G2 Nx=2 selft=0
+xdq14 GND GND GND GND npn13G2 Nx=2 selft=0
+xdq15 GND GND GND GND npn13G2 Nx=2 selft=0
+xdq16 GND GND GND GND npn13G2 Nx=2 selft=0
+xdq17 GND GND GND GND npn13G2 Nx=2 selft=0
+xdq18 GND GND GND GND npn13G2 Nx=2 selft=0
+xdq19 GND GND GND GND npn13G2 Nx=2 selft=0
+xdq20 GND GND GND GND npn13G2 Nx=2 selft=0
+xdq21 GND GND GND GND npn13G2 Nx=2 selft=0
+xdq22 GND GND GND GND npn13G2 Nx=2 selft=0
+xdq23 GND GND GND GND npn13G2 Nx=10 selft=0
+xdq24 GND GND GND GND npn13G2 Nx=10 selft=0
+xdq25 GND GND GND GND npn13G2 Nx=10 selft=0
+xdq26 GND GND GND GND npn13G2 Nx=10 selft=0
 xcd1 GND GND cap_cmim w=31.6u l=31.6u
 xcd2 GND GND cap_cmim w=31.6u l=31.6u
 xcd3 GND GND cap_cmim w=31.6u l=31.6u

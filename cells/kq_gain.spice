@@ -1,13 +1,19 @@
 * klobiquad gain stage with rsil loads, npn cascodes and output followers
 
 .subckt kq_gain VCC GND N1P N1N C D OUTP OUTN TAIL VCAS
-* pair, three Nx=10 per side
-xq11a XD N1P TAIL GND npn13G2 Nx=10 selft=0 ; 52 uA each at code 32, RE/re 0.55 % (npn13g2_nx10.csv row 69)
-xq11b XD N1P TAIL GND npn13G2 Nx=10 selft=0
-xq11c XD N1P TAIL GND npn13G2 Nx=10 selft=0
-xq12a XC N1N TAIL GND npn13G2 Nx=10 selft=0 ; mirror of xq11a
-xq12b XC N1N TAIL GND npn13G2 Nx=10 selft=0
-xq12c XC N1N TAIL GND npn13G2 Nx=10 selft=0
+* pair, six Nx=5 per side, drawn as a cross-coupled quad
+xq11a XD N1P TAIL GND npn13G2 Nx=5 selft=0 ; 26 uA each at code 32, RE/re 0.55 % at the density of npn13g2_nx10.csv row 69
+xq11b XD N1P TAIL GND npn13G2 Nx=5 selft=0
+xq11c XD N1P TAIL GND npn13G2 Nx=5 selft=0
+xq11d XD N1P TAIL GND npn13G2 Nx=5 selft=0
+xq11e XD N1P TAIL GND npn13G2 Nx=5 selft=0
+xq11f XD N1P TAIL GND npn13G2 Nx=5 selft=0
+xq12a XC N1N TAIL GND npn13G2 Nx=5 selft=0 ; mirror of xq11a
+xq12b XC N1N TAIL GND npn13G2 Nx=5 selft=0
+xq12c XC N1N TAIL GND npn13G2 Nx=5 selft=0
+xq12d XC N1N TAIL GND npn13G2 Nx=5 selft=0
+xq12e XC N1N TAIL GND npn13G2 Nx=5 selft=0
+xq12f XC N1N TAIL GND npn13G2 Nx=5 selft=0
 
 * cascodes keep every VCE under 1.4 V, at the pair's density so that their VBE leaves the pair its VCE
 xq13a D VCAS XD GND npn13G2 Nx=10 selft=0 ; VCE 0.68 V at tt

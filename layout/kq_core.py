@@ -5,6 +5,7 @@ Writes build/gds/kq_core.gds and the overview picture doc/figures/kq_core_layout
 Run with the kit's Python, which has klayout.db and gdstk.
 """
 import argparse
+import fnmatch
 import math
 import os
 import sys
@@ -14,7 +15,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.netlist import NetlistError, read_lines  # noqa: E402
+from measure import netlist  # noqa: E402
+from measure.netlist import NetlistError  # noqa: E402
 
 
 class LayoutError(Exception):
@@ -31,39 +33,75 @@ MODELS = {
     "cap_cmim": ("cmim", ["top", "bottom"]),
 }
 
+# g1 and g3 doublet halves as blocks of five rows, each row holding two Nx=1 area-1
+# units and four Nx=2 area-4 units in an order that reads the same both ways, so
+# that area 1 and area 4 share the half's middle in every row whatever the row
+# pitch; halves B mirrored. g1 lies next to the axis, which keeps E and F short: their
+# wiring lowers the 20 MHz range more than node 2's, and with g3 there instead the
+# range ratio fell to 9.86 at fast_hot.
+AREA_ONE_PATTERNS = ["144441", "414414", "441144", "414414", "144441"]
+
+
+def doublet_rows(stages=("3", "1"), first_dummy=13):
+    rows, counters = [], {}
+
+    def unit(stage, letter):
+        counters[stage + letter] = counters.get(stage + letter, 0) + 1
+        return f"xbiquad.xq{stage}{letter}{counters[stage + letter]}"
+
+    for index, pattern in enumerate(AREA_ONE_PATTERNS):
+        left, right = [f"xdq{first_dummy + 2 * index}"], []
+        for stage in stages:
+            left += [unit(stage, "a" if mark == "1" else "b") for mark in pattern]
+        for stage in reversed(stages):
+            right += [unit(stage, "d" if mark == "1" else "c") for mark in reversed(pattern)]
+        rows.append(left + ["|"] + right + [f"xdq{first_dummy + 2 * index + 1}"])
+    return rows
+
+
 # placement: rows from the channel upwards, each centred on the axis with the P
 # side on the left and the N side on the right (mirrored); "|" marks the axis where
 # a row is not symmetric by count, and NAME/K is part K of a device drawn in parts
 ROWS = [
     ["xgain.xrc1a", "xgain.xrc2b", "xgain.xrc1c", "xgain.xrc2d", "xgain.xrc1e",
      "xgain.xrc2e", "xgain.xrc1d", "xgain.xrc2c", "xgain.xrc1b", "xgain.xrc2a"],
-    ["xdq1", "xgain.xq15", "xgain.xq11c", "xgain.xq12b", "xgain.xq11a",
-     "xgain.xq12a", "xgain.xq11b", "xgain.xq12c", "xgain.xq16", "xdq2"],
-    ["xdq3", "xgain.xq13c", "xgain.xq13b", "xgain.xq13a", "xgain.xq14a", "xgain.xq14b", "xgain.xq14c", "xdq4"],
-    ["xdq5", "xadder.xq3", "xadder.xq1", "xadder.xq2", "xadder.xq4", "xdq6"],
-    ["xdq7", "xbiquad.xq2b", "xbiquad.xq2a", "xbiquad.xq2e", "xbiquad.xq2f", "xdq8"],
-    ["xdq9", "xbiquad.xq2g", "xbiquad.xq2h", "xbiquad.xq2c", "xbiquad.xq2d", "xdq10"],
-    ["xdq11", "xbiquad.xq1g", "xbiquad.xq1f", "xbiquad.xq1a", "xbiquad.xq1j", "xbiquad.xq1b", "xbiquad.xq1c", "xdq12"],
-    ["xdq13", "xbiquad.xq1d", "xbiquad.xq1e", "xbiquad.xq1h", "xbiquad.xq1i", "xdq14"],
-    ["xdq15", "xbiquad.xq3g", "xbiquad.xq3f", "xbiquad.xq3a", "xbiquad.xq3j", "xbiquad.xq3b", "xbiquad.xq3c", "xdq16"],
-    ["xdq17", "xbiquad.xq3d", "xbiquad.xq3e", "xbiquad.xq3h", "xbiquad.xq3i", "xdq18"],
-    ["xdq19", "xbiquad.xd1d", "xbiquad.xd1c", "xbiquad.xd1b", "xbiquad.xd1a",
-     "xbiquad.xd2a", "xbiquad.xd2b", "xbiquad.xd2c", "xbiquad.xd2d", "xdq20"],
-    ["xdq21", "xbiquad.xd2h", "xbiquad.xd2g", "xbiquad.xd2f", "xbiquad.xd2e",
-     "xbiquad.xd1e", "xbiquad.xd1f", "xbiquad.xd1g", "xbiquad.xd1h", "xdq22"],
+    ["xdq1", "xgain.xq15", "xgain.xq11a", "xgain.xq12a", "xgain.xq11b",
+     "xgain.xq12b", "xgain.xq11c", "xgain.xq12c", "xgain.xq16", "xdq2"],
+    ["xdq3", "xgain.xq12d", "xgain.xq11d", "xgain.xq12e", "xgain.xq11e", "xgain.xq12f", "xgain.xq11f", "xdq4"],
+    ["xdq5", "xgain.xq13c", "xgain.xq13b", "xgain.xq13a", "xgain.xq14a", "xgain.xq14b", "xgain.xq14c", "xdq6"],
+    ["xdq7", "xadder.xq3", "xadder.xq1", "xadder.xq2", "xadder.xq4", "xdq8"],
+    ["xdq9", "xbiquad.xq2b", "xbiquad.xq2a", "xbiquad.xq2e", "xbiquad.xq2f", "xdq10"],
+    ["xdq11", "xbiquad.xq2g", "xbiquad.xq2h", "xbiquad.xq2c", "xbiquad.xq2d", "xdq12"],
+    *doublet_rows(),
+    ["xdq23", "xbiquad.xd1d", "xbiquad.xd1c", "xbiquad.xd1b", "xbiquad.xd1a",
+     "xbiquad.xd2a", "xbiquad.xd2b", "xbiquad.xd2c", "xbiquad.xd2d", "xdq24"],
+    ["xdq25", "xbiquad.xd2h", "xbiquad.xd2g", "xbiquad.xd2f", "xbiquad.xd2e",
+     "xbiquad.xd1e", "xbiquad.xd1f", "xbiquad.xd1g", "xbiquad.xd1h", "xdq26"],
     ["xbiquad.xmp1/1", "xbiquad.xmp1/2", "xbiquad.xmp1c", "xbiquad.xmp4", "|",
      "xbiquad.xmp3", "xbiquad.xmp2c", "xbiquad.xmp2/2", "xbiquad.xmp2/1"],
-    ["xmfp", "xbiquad.xmn1a", "xbiquad.xmn1b", "xmcs", "|", "xmb1", "xbiquad.xmn2b", "xbiquad.xmn2a", "xmfn"],
-    ["xrcas", "xmta"],
-    ["xmt2/1", "xmt1a/1", "xmt3a/1", "xmt2/2", "xmt1a/2", "xmt3a/2", "xmt2/3", "xmt2/11",
-     "xmt2/4", "xmt3b/2", "xmt1b/2", "xmt2/5", "xmt3b/1", "xmt1b/1", "xmt2/6"],
-    ["xmt1a/3", "xmt2/7", "xmt3a/3", "xmt1a/4", "xmt2/8", "xmt1a/5", "xmtc", "xmb2",
-     "xmtf", "xmt1b/5", "xmt2/9", "xmt1b/4", "xmt3b/3", "xmt2/10", "xmt1b/3"],
+    ["xrcas", "xmfp", "xbiquad.xmn1a", "xbiquad.xmn1b", "xmcs", "|",
+     "xmb1", "xbiquad.xmn2b", "xbiquad.xmn2a", "xmfn", "xmta"],
 ]
 
-# devices drawn as equal parts in parallel, which LVS merges again; the tail
-# sinks are parts of two or three fingers interleaved about the reference
-PARTS = {"xmt1a": 5, "xmt1b": 5, "xmt2": 11, "xmt3a": 3, "xmt3b": 3, "xbiquad.xmp1": 2, "xbiquad.xmp2": 2}
+# I2 sinks in three evenly spaced rows, each mirrored about the axis, with every
+# tail split alike between the outer rows, so that every centroid lies on the
+# reference xmb2's in the middle of the centre row
+TAIL_ROWS = [
+    ["xmt2/3", "xmt1b/3", "xmt3b/3", "xmt1a/3", "xmt3a/3", "xmtc/2",
+     "xmt3a/4", "xmt1a/4", "xmt3b/4", "xmt1b/4", "xmt2/4"],
+    ["xmt1a/5", "xmt3a/5", "xmt2/5", "xmtf/1", "xmt1b/5", "xmt3b/5", "xmb2/1", "xmt2/7",
+     "xmb2/2", "xmt3b/6", "xmt1b/6", "xmtf/2", "xmt2/6", "xmt3a/6", "xmt1a/6"],
+    ["xmt2/1", "xmt1a/1", "xmt3a/1", "xmt1b/1", "xmt3b/1", "xmtc/1",
+     "xmt3b/2", "xmt1b/2", "xmt3a/2", "xmt1a/2", "xmt2/2"],
+]
+ROWS += TAIL_ROWS
+
+# devices drawn as parts in parallel, which LVS merges again: a count of equal
+# parts or the fingers of each part
+PARTS = {
+    "xmt1a": [2, 2, 2, 2, 1, 1], "xmt1b": [2, 2, 2, 2, 1, 1], "xmt2": [5, 5, 5, 5, 5, 5, 3],
+    "xmt3a": 6, "xmt3b": 6, "xmtc": 2, "xmtf": 2, "xmb2": 2, "xbiquad.xmp1": 2, "xbiquad.xmp2": 2,
+}
 
 # capacitor units below the channel, top row first
 CAPS = [
@@ -74,6 +112,29 @@ CAPS = [
     ["xcd15", "xcg1", "xca15", "xca7", "xca16", "xca8", "xcg5", "xcd16"],
     ["xcd17", "xcg2", "xcg3", "xcg4", "xcg6", "xcg7", "xcg8", "xcd18"],
     ["xcd19", "xcd20", "xcd21", "xcd22", "xcd23", "xcd24", "xcd25", "xcd26"],
+]
+
+# matched groups for the centroid table, the first member being the group's reference;
+# a member is a list of name patterns as in fnmatch
+GROUPS = [
+    ("g1 half A", [("area 4", ["xbiquad.xq1b*"]), ("area 1", ["xbiquad.xq1a*"])]),
+    ("g1 half B", [("area 4", ["xbiquad.xq1c*"]), ("area 1", ["xbiquad.xq1d*"])]),
+    ("g3 half A", [("area 4", ["xbiquad.xq3b*"]), ("area 1", ["xbiquad.xq3a*"])]),
+    ("g3 half B", [("area 4", ["xbiquad.xq3c*"]), ("area 1", ["xbiquad.xq3d*"])]),
+    ("g2", [("N2N side", ["xbiquad.xq2[a-d]"]), ("N2P side", ["xbiquad.xq2[e-h]"])]),
+    ("diode loads", [("N1P", ["xbiquad.xd1*"]), ("N1N", ["xbiquad.xd2*"])]),
+    ("gain pair", [("XD side", ["xgain.xq11*"]), ("XC side", ["xgain.xq12*"])]),
+    ("I2 sinks", [("xmb2", ["xmb2/*"]), ("g1 half A", ["xmt1a/*"]), ("g1 half B", ["xmt1b/*"]),
+                  ("g2", ["xmt2/*"]), ("g3 half A", ["xmt3a/*"]), ("g3 half B", ["xmt3b/*"]),
+                  ("common mode", ["xmtc/*"]), ("fixed load", ["xmtf/*"])]),
+    ("cascodes", [("D side", ["xgain.xq13*"]), ("C side", ["xgain.xq14*"])]),
+    ("rsil loads", [("RC1", ["xgain.xrc1*"]), ("RC2", ["xgain.xrc2*"])]),
+    ("adder pair", [("E side", ["xadder.xq1"]), ("F side", ["xadder.xq2"])]),
+    ("adder followers", [("C side", ["xadder.xq3"]), ("D side", ["xadder.xq4"])]),
+    ("node 2 loads", [("N2P", ["xbiquad.xmp1/*", "xbiquad.xmp1c"]), ("N2N", ["xbiquad.xmp2/*", "xbiquad.xmp2c"])]),
+    ("2C1", [("N1P top", ["xca[1-8]"]), ("N1N top", ["xca9", "xca1[0-6]"])]),
+    ("C1 floating", [("N2P top", ["xcb[1-3]"]), ("N2N top", ["xcb[4-6]"])]),
+    ("C1 grounded", [("N2P", ["xcg[1-4]"]), ("N2N", ["xcg[5-8]"])]),
 ]
 
 PORTS = ["VCC", "GND", "INP", "INN", "OUTP", "OUTN", "IB1", "IB2", "ITAIL"]
@@ -126,70 +187,64 @@ def _value(text):
     raise LayoutError(f"'{text}' is not a number")
 
 
-def parse_subcircuits(lines, source):
-    found, current = {}, None
+def check_instances(lines, definitions, top, source):
+    """Every line of a subcircuit must instance a kit device or another subcircuit."""
+    inside = False
     for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
+        keyword = line.split()[0].lower()
         if keyword == ".subckt":
-            if current is not None or len(words) < 2:
-                raise LayoutError(f"{source}: bad .subckt line '{line}'")
-            current = words[1].lower()
-            found[current] = ([word for word in words[2:] if "=" not in word], [])
+            inside = True
         elif keyword == ".ends":
-            if current is None:
-                raise LayoutError(f"{source}: .ends without .subckt")
-            current = None
-        elif current is not None:
-            if keyword[0] != "x":
-                raise LayoutError(f"{source}: '{line}' in {current} is not a subcircuit instance")
-            found[current][1].append(line)
-    if current is not None:
-        raise LayoutError(f"{source}: .subckt {current} has no .ends")
+            inside = False
+        elif inside and keyword[0] != "x":
+            raise LayoutError(f"{source}: '{line}' is not a subcircuit instance")
+
+    def visit(cell, prefix):
+        for line in definitions[cell][1]:
+            name, nodes, model = netlist._instance(line)
+            path = f"{prefix}{name}"
+            if model in definitions:
+                ports = definitions[model][0]
+                if len(ports) != len(nodes):
+                    raise LayoutError(f"{path}: {len(nodes)} nodes for {len(ports)} ports of {model}")
+                visit(model, f"{path}.")
+            elif model in MODELS:
+                terminals = MODELS[model][1]
+                if len(nodes) != len(terminals):
+                    raise LayoutError(f"{path}: {model} takes {len(terminals)} nodes, not {len(nodes)}")
+            else:
+                raise LayoutError(f"{path}: '{model}' is neither a kit device nor a subcircuit")
+
+    visit(top, "")
+
+
+def parameters(definitions, top, path):
+    """The parameters of the instance at a flat path such as xbiquad.xq1a1."""
+    cell, line = top, None
+    for name in path.split("."):
+        line = next(line for line in definitions[cell][1] if netlist._instance(line)[0] == name)
+        cell = netlist._instance(line)[2]
+    found = {}
+    for word in line.split()[1:]:
+        if "=" in word:
+            key, _, value = word.partition("=")
+            found[key.lower()] = value
     return found
-
-
-def flatten(definitions, cell, nets=None, prefix=""):
-    if cell not in definitions:
-        raise LayoutError(f"no .subckt {cell}")
-    ports, body = definitions[cell]
-    mapping = {port.lower(): port.lower() for port in ports} if nets is None else dict(zip((p.lower() for p in ports), nets))
-    devices = []
-    for line in body:
-        words = line.split()
-        params = {}
-        for word in words[1:]:
-            if "=" in word:
-                key, _, value = word.partition("=")
-                params[key.lower()] = value
-        positional = [word for word in words if "=" not in word]
-        if len(positional) < 3:
-            raise LayoutError(f"'{line}': an instance needs nodes and a model")
-        name, connections, model = positional[0].lower(), positional[1:-1], positional[-1].lower()
-        flat = [mapping.get(node.lower(), f"{prefix}{node}".lower()) for node in connections]
-        path = f"{prefix}{name}"
-        if model in definitions:
-            inner_ports = definitions[model][0]
-            if len(inner_ports) != len(flat):
-                raise LayoutError(f"{path}: {len(flat)} nodes for {len(inner_ports)} ports of {model}")
-            devices += flatten(definitions, model, flat, f"{path}.")
-        elif model in MODELS:
-            terminals = MODELS[model][1]
-            if len(flat) != len(terminals):
-                raise LayoutError(f"{path}: {model} takes {len(terminals)} nodes, not {len(flat)}")
-            devices.append(Device(path, model, flat, params))
-        else:
-            raise LayoutError(f"{path}: '{model}' is neither a kit device nor a subcircuit")
-    return devices
 
 
 def read_netlist(path, top="kq_core"):
     try:
-        lines = read_lines(path)
+        lines = netlist.read_lines(path)
+        definitions = netlist.subcircuits(lines)
+        if top not in definitions:
+            raise LayoutError(f"{path}: no .subckt {top}")
+        check_instances(lines, definitions, top, path)
+        devices = []
+        for model in MODELS:
+            for name, nets in netlist.devices(definitions, top, definitions[top][0], "", model):
+                devices.append(Device(name, model, nets, parameters(definitions, top, name)))
     except NetlistError as error:
         raise LayoutError(str(error)) from None
-    definitions = parse_subcircuits(lines, path)
-    devices = flatten(definitions, top)
     ports = definitions[top][0]
     if [port.upper() for port in ports] != PORTS:
         raise LayoutError(f"{top} has ports {' '.join(ports)}, the layout labels {' '.join(PORTS)}")
@@ -214,15 +269,21 @@ def split(devices, parts=PARTS):
         raise LayoutError("drawn in parts but not in the netlist: " + " ".join(unknown))
     result = []
     for device in devices:
-        count = parts.get(device.name, 1)
-        if count == 1:
+        if device.name not in parts:
             result.append(device)
             continue
         fingers = int(device.params.get("ng", "1"))
-        if device.model not in ("sg13_hv_nmos", "sg13_hv_pmos") or fingers % count:
-            raise LayoutError(f"{device.name}: {fingers} fingers do not split into {count} equal parts")
-        params = dict(device.params, w=f"{_value(device.params['w']) / count * 1e6:g}u", ng=str(fingers // count))
-        result += [Device(f"{device.name}/{index + 1}", device.model, device.nets, params) for index in range(count)]
+        shares = parts[device.name]
+        if isinstance(shares, int):
+            if shares < 1 or fingers % shares:
+                raise LayoutError(f"{device.name}: {fingers} fingers do not split into {shares} equal parts")
+            shares = [fingers // shares] * shares
+        if device.model not in ("sg13_hv_nmos", "sg13_hv_pmos") or sum(shares) != fingers or min(shares) < 1:
+            raise LayoutError(f"{device.name}: {fingers} fingers do not split into parts of {' '.join(map(str, shares))}")
+        finger_width = _value(device.params["w"]) / fingers * 1e6
+        result += [Device(f"{device.name}/{index + 1}", device.model, device.nets,
+                          dict(device.params, w=f"{finger_width * share:g}u", ng=str(share)))
+                   for index, share in enumerate(shares)]
     return result
 
 
@@ -265,11 +326,14 @@ class Pin:
 
 @dataclass
 class Part:
-    """A drawn device: polygons in its own frame and its pins."""
+    """A drawn device: polygons in its own frame, its pins, and the middle and
+    weight (emitters or gate width) that its group's centroid is taken over."""
     key: str
     polygons: list
     bbox: tuple
     pins: list = field(default_factory=list)   # (terminal index, layer, x0, x1, y)
+    centre: tuple = (0.0, 0.0)
+    weight: float = 1.0
 
 
 class Kit:
@@ -373,7 +437,8 @@ def draw_npn(kit, device):
         (1, "m1", base[0] + margin, base[2] - margin, (base[1] + base[3]) / 2),
         (2, "m2", emitter[0] + margin, emitter[2] - margin, (emitter[1] + emitter[3]) / 2),
     ]
-    return Part(f"npn13G2_nx{nx}", polygons, bounds(polygons), pins)
+    centre = ((emitter[0] + emitter[2]) / 2, (emitter[1] + emitter[3]) / 2)
+    return Part(f"npn13G2_nx{nx}", polygons, bounds(polygons), pins, centre, nx)
 
 
 def draw_mos(kit, device, pmos):
@@ -429,7 +494,9 @@ def draw_mos(kit, device, pmos):
             polygons += [(layer, [(x + offset, y) for x, y in points]) for layer, points in from_kit(tap)]
             pins.append((3, "m1", tap_metal[0] + offset + 0.25, tap_metal[2] + offset - 0.25, height / 2))
         add(polygons, NWELL, -2.6 - 0.62, -0.62, right + 1.0 + 0.62, top + 0.8)
-    return Part(f"{pcell}_w{width}_l{length}_ng{fingers}", polygons, bounds(polygons), pins)
+    centre = ((gates[0][0] + gates[-1][2]) / 2, (gates[0][1] + gates[0][3]) / 2)
+    return Part(f"{pcell}_w{width}_l{length}_ng{fingers}", polygons, bounds(polygons), pins, centre,
+                _value(device.params["w"]) * 1e6)
 
 
 def draw_resistor(kit, device, pcell, turned):
@@ -438,9 +505,12 @@ def draw_resistor(kit, device, pcell, turned):
     polygons = from_kit(shapes)
     heads = sorted((extent(points) for points in shapes[(8, 2)]), key=lambda b: b[1])
     margin = VIA / 2 + 0.05
+    body = bounds(polygons)
+    centre = ((body[0] + body[2]) / 2, (body[1] + body[3]) / 2)
     if turned:
         # lying along x: the heads become short vertical pins
         polygons = [(layer, [(-y, x) for x, y in points]) for layer, points in polygons]
+        centre = (-centre[1], centre[0])
         # each head gets a 2 um ear outwards along the axis, for its riser
         pins = []
         for index, head in enumerate(heads):
@@ -457,7 +527,7 @@ def draw_resistor(kit, device, pcell, turned):
             (0, "m1", low[0] + margin, low[2] + 1.1 - margin, (low[1] + low[3]) / 2),
             (1, "m1", high[0] + margin, high[2] - margin, (high[1] + high[3]) / 2),
         ]
-    return Part(f"{pcell}_w{width}_l{length}{'_turned' if turned else ''}", polygons, bounds(polygons), pins)
+    return Part(f"{pcell}_w{width}_l{length}{'_turned' if turned else ''}", polygons, bounds(polygons), pins, centre)
 
 
 def draw_cmim(kit, device):
@@ -484,7 +554,8 @@ def draw_cmim(kit, device):
         (0, "m5", right - 0.35 * span + 0.3, right - 0.3, via_y),
         (1, "m5", left + 0.3, left + 0.35 * span - 0.3, bottom_y),
     ]
-    return Part(f"cmim_w{width}_l{length}", polygons, bounds(polygons), pins)
+    centre = ((plate[0] + plate[2]) / 2, (plate[1] + plate[3]) / 2)
+    return Part(f"cmim_w{width}_l{length}", polygons, bounds(polygons), pins, centre)
 
 
 def draw_device(kit, device, cache):
@@ -532,8 +603,11 @@ class Placed:
         return min(a[0], b[0]), a[1], max(a[0], b[0]), b[1]
 
 
-def place_row(parts, names, base):
-    """Devices of one row side by side, centred on the axis; right-hand ones mirrored."""
+def place_row(parts, names, base, centred=False):
+    """Devices of one row side by side, centred on the axis; right-hand ones mirrored.
+
+    A centred row puts each device's middle at the row's, else devices stand on its base.
+    """
     if "|" in names:
         axis = names.index("|")
         left, middle, right = names[:axis], None, names[axis + 1:]
@@ -548,21 +622,31 @@ def place_row(parts, names, base):
     def width(name):
         return parts[name].bbox[2] - parts[name].bbox[0]
 
+    tallest = max(parts[name].bbox[3] - parts[name].bbox[1] for name in names if name != "|")
+
+    def lift(name):
+        part = parts[name]
+        spare = tallest - (part.bbox[3] - part.bbox[1]) if centred else 0.0
+        return base + spare / 2 - part.bbox[1]
+
     placed = []
     if middle:
+        # the middle device's centroid goes on the axis and the others keep clear of
+        # its wider side, so that each pair stays symmetric
         part = parts[middle]
-        placed.append((middle, -(part.bbox[0] + part.bbox[2]) / 2, base - part.bbox[1], False))
-        cursor_left, cursor_right = -width(middle) / 2 - gap(middle), width(middle) / 2 + gap(middle)
+        placed.append((middle, -part.centre[0], lift(middle), False))
+        reach = max(part.centre[0] - part.bbox[0], part.bbox[2] - part.centre[0])
+        cursor_left, cursor_right = -reach - gap(middle), reach + gap(middle)
     else:
         cursor_left = -gap(left[-1]) / 2 if left else 0.0
         cursor_right = gap(right[0]) / 2 if right else 0.0
     for name in reversed(left):
         part = parts[name]
-        placed.append((name, cursor_left - part.bbox[2], base - part.bbox[1], False))
+        placed.append((name, cursor_left - part.bbox[2], lift(name), False))
         cursor_left -= width(name) + gap(name)
     for name in right:
         part = parts[name]
-        placed.append((name, cursor_right + part.bbox[2], base - part.bbox[1], True))
+        placed.append((name, cursor_right + part.bbox[2], lift(name), True))
         cursor_right += width(name) + gap(name)
     return placed, cursor_left, cursor_right
 
@@ -669,8 +753,32 @@ def tracks_for(nets, base):
     return found, level + 0.5
 
 
-def build(netlist, scratch):
-    devices = split(read_netlist(netlist))
+def even_tails(sequence, tails, nets, tap_height):
+    """The sequence with space added between tail rows, on both sides of a tap where
+    there is one, so that rows a channel apart and rows a tap apart keep one pitch."""
+    where = [index for index, entry in enumerate(sequence) if entry[0] == "row" and entry[1] >= tails]
+
+    def gap(entries):
+        return sum(2 * TAP_GAP + tap_height if entry[0] == "tap" else tracks_for(nets[entry[1]], 0.0)[1]
+                   for entry in entries)
+
+    gaps = [gap(sequence[low + 1:high]) for low, high in zip(where, where[1:])]
+    widest = max(gaps)
+    result = list(sequence)
+    for (low, high), size in reversed(list(zip(zip(where, where[1:]), gaps))):
+        spare = snap((widest - size) / 2)
+        if spare <= 0:
+            continue
+        taps = [index for index in range(low + 1, high) if result[index][0] == "tap"]
+        if taps:
+            result[taps[0]:taps[0] + 1] = [("space", spare), result[taps[0]], ("space", widest - size - spare)]
+        else:
+            result.insert(low + 1, ("space", widest - size))
+    return result
+
+
+def build(source, scratch):
+    devices = split(read_netlist(source))
     check_table(devices)
     by_name = {device.name: device for device in devices}
     kit = Kit(scratch)
@@ -694,8 +802,9 @@ def build(netlist, scratch):
 
     # rows placed about the axis, still at y = 0
     rows = []
-    for names in ROWS:
-        row, left, right = place_row(parts, names, 0.0)
+    tails = len(ROWS) - len(TAIL_ROWS)
+    for index, names in enumerate(ROWS):
+        row, left, right = place_row(parts, names, 0.0, centred=index >= tails)
         height = max(parts[name].bbox[3] - parts[name].bbox[1] for name, *_ in row)
         rows.append(([Placed(parts[name], x, offset, mirrored, by_name[name].nets, name)
                       for name, x, offset, mirrored in row], height))
@@ -704,8 +813,8 @@ def build(netlist, scratch):
     tap_height = tap.bbox[3] - tap.bbox[1]
 
     # the stack from the capacitors up: channel 0, tap, row 0, tap, row 1, channel 1,
-    # row 2, tap, row 3, channel 2, ...; a row's risers reach only the channel
-    # beside it, and a tap's the channel under its lower row
+    # row 2, tap, row 3, channel 2, ... and a tap on top; a row's risers reach only
+    # the channel beside it, and a tap's the channel under its lower row
     sequence = [("channel", 0), ("tap", 0), ("row", 0, 0)]
     channel = 0
     for index in range(1, len(rows)):
@@ -715,8 +824,7 @@ def build(netlist, scratch):
             sequence.append(("channel", channel))
         else:
             sequence.append(("row", index, channel))
-    if len(rows) % 2:
-        sequence.append(("tap", channel))
+    sequence.append(("tap", channel))
 
     nets = {number: set() for number in range(channel + 1)}
     nets[0] |= {net for item in capacitors for net in item.nets}
@@ -725,10 +833,11 @@ def build(netlist, scratch):
             nets[entry[2]] |= {pin.net for item in rows[entry[1]][0] for pin in pins_of(item)}
         elif entry[0] == "tap":
             nets[entry[1]].add("gnd")
+    sequence = even_tails(sequence, tails, nets, tap_height)
 
     items, routed, channels = list(capacitors), [], {}
     routed += [(pin, 0) for item in capacitors for pin in pins_of(item)]
-    y = 0.0
+    y, bases = 0.0, {}
     for entry in sequence:
         if entry[0] == "channel":
             channels[entry[1]], y = tracks_for(nets[entry[1]], y)
@@ -738,13 +847,21 @@ def build(netlist, scratch):
             items.append(item)
             routed += [(pin, entry[1]) for pin in pins_of(item)]
             y += tap_height + TAP_GAP
+        elif entry[0] == "space":
+            y += entry[1]
         else:
+            y = snap(y)
+            bases[entry[1]] = y
             row, height = rows[entry[1]]
             for item in row:
                 item.x, item.y = snap(item.x), snap(item.y + y)
                 items.append(item)
                 routed += [(pin, entry[2]) for pin in pins_of(item)]
             y += height
+
+    pitches = [bases[index + 1] - bases[index] for index in range(tails, len(rows) - 1)]
+    if max(pitches) - min(pitches) > GRID + 1e-9:
+        raise LayoutError("tail rows at pitches " + " ".join(f"{pitch:.3f}" for pitch in pitches) + " um")
 
     # risers, narrowest choice first
     single = [net for net in {pin.net for pin, _ in routed}
@@ -809,6 +926,34 @@ def build(netlist, scratch):
     return items, wiring, labels
 
 
+def centroids(items, groups=GROUPS):
+    """Rows (group, member, devices, x, y, dx, dy) of the weighted centroids of each
+    group's members and their offsets from the group's first member, in um."""
+    found = []
+    for group, members in groups:
+        reference = None
+        for member, patterns in members:
+            chosen = [item for item in items if any(fnmatch.fnmatchcase(item.name, pattern) for pattern in patterns)]
+            if not chosen:
+                raise LayoutError(f"centroid group {group}, {member}: no device matches {' '.join(patterns)}")
+            weight = sum(item.part.weight for item in chosen)
+            points = [item.point(*item.part.centre) for item in chosen]
+            x = sum(point[0] * item.part.weight for point, item in zip(points, chosen)) / weight
+            y = sum(point[1] * item.part.weight for point, item in zip(points, chosen)) / weight
+            reference = reference or (x, y)
+            found.append((group, member, len(chosen), x, y, x - reference[0], y - reference[1]))
+    return found
+
+
+def centroid_table(rows):
+    lines = ["| Group | Member | Count | x (um) | y (um) | Offset x (um) | Offset y (um) |",
+             "|---|---|---|---|---|---|---|"]
+    for group, member, count, x, y, dx, dy in rows:
+        x, y, dx, dy = (round(value, 3) + 0.0 for value in (x, y, dx, dy))
+        lines.append(f"| {group} | {member} | {count} | {x:.3f} | {y:.3f} | {dx:.3f} | {dy:.3f} |")
+    return "\n".join(lines)
+
+
 def write_gds(items, wiring, labels, path, top="kq_core"):
     import gdstk
 
@@ -865,6 +1010,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         items, wiring, labels = build(args.netlist, args.scratch)
+        table = centroids(items)
         library = write_gds(items, wiring, labels, args.gds)
         write_png(args.gds, args.png)
     except LayoutError as error:
@@ -874,6 +1020,7 @@ def main(argv=None):
     x0, y0 = top.bounding_box()[0]
     x1, y1 = top.bounding_box()[1]
     print(f"wrote {args.gds} ({x1 - x0:.1f} x {y1 - y0:.1f} um, {len(items)} devices and taps) and {args.png}")
+    print(centroid_table(table))
     return 0
 
 

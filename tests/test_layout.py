@@ -178,3 +178,107 @@ def test_twins_lie_side_by_side_between_single_nets():
     assert kq_core.twin("gnd") is None
     order = kq_core.track_order({"gnd", "vcc", "n1p", "n1n", "n2p", "n2n"})
     assert order == ["gnd", "n1n", "n1p", "vcc", "n2n", "n2p"]
+
+
+def test_split_into_listed_fingers():
+    device = Device("xmt", "sg13_hv_nmos", ["t", "ib2", "gnd", "gnd"], {"w": "60u", "l": "4u", "ng": "5"})
+    parts = kq_core.split([device], {"xmt": [2, 2, 1]})
+    assert [(part.name, part.params["w"], part.params["ng"]) for part in parts] == \
+        [("xmt/1", "24u", "2"), ("xmt/2", "24u", "2"), ("xmt/3", "12u", "1")]
+    with pytest.raises(LayoutError, match="5 fingers do not split into parts of 2 2"):
+        kq_core.split([device], {"xmt": [2, 2]})
+
+
+def test_layout_reads_the_first_of_two_definitions(tmp_path):
+    text = CORE.read_text()
+    repeated = text + "\n.subckt pair VCC GND A B OUT TAIL\nxqz OUT A TAIL GND npn13G2 Nx=10 selft=0\n.ends pair\n"
+    path = tmp_path / "core.spice"
+    path.write_text(repeated)
+    names = sorted(device.name for device in kq_core.read_netlist(path))
+    assert names == ["xc", "xmt", "xpair.xqa", "xpair.xqb"]
+
+
+def test_placement_table_matches_the_core():
+    devices = kq_core.split(kq_core.read_netlist(kq_core.ROOT / "cells" / "kq_core.spice"))
+    kq_core.check_table(devices)
+
+
+def test_doublet_halves_share_a_middle_in_every_row():
+    rows = kq_core.doublet_rows()
+    assert len(rows) == 5
+    for row in rows:
+        axis = row.index("|")
+        for stage in "13":
+            for one, four, half in (("a", "b", row[1:axis]), ("d", "c", row[axis + 1:-1])):
+                units = [name for name in half if name.startswith(f"xbiquad.xq{stage}")]
+                marks = ["1" if name.startswith(f"xbiquad.xq{stage}{one}") else
+                         "4" if name.startswith(f"xbiquad.xq{stage}{four}") else "?" for name in units]
+                assert marks.count("1") == 2 and marks.count("4") == 4
+                assert marks == marks[::-1]
+    names = [name for row in rows for name in row if name != "|"]
+    assert len(set(names)) == len(names) == 5 * 26
+    for prefix, count in (("xbiquad.xq1a", 10), ("xbiquad.xq1b", 20), ("xbiquad.xq3c", 20), ("xbiquad.xq3d", 10)):
+        assert len([name for name in names if name.startswith(prefix)]) == count
+
+
+def test_centred_row_lines_up_the_middles():
+    tall = Part("tall", [], (0.0, 0.0, 2.0, 4.0))
+    short = Part("short", [], (0.0, 0.0, 2.0, 1.0))
+    parts = {"tall": tall, "short": short}
+    standing = dict((name, y) for name, x, y, mirrored in kq_core.place_row(parts, ["tall", "short"], 10.0)[0])
+    centred = dict((name, y) for name, x, y, mirrored in kq_core.place_row(parts, ["tall", "short"], 10.0, True)[0])
+    assert standing == {"tall": 10.0, "short": 10.0}
+    assert centred == {"tall": 10.0, "short": 11.5}
+
+
+def test_middle_device_sits_on_its_centroid_and_pairs_stay_symmetric():
+    middle = Part("middle", [], (-3.0, 0.0, 1.0, 1.0), centre=(0.0, 0.5))
+    unit = Part("unit", [], (0.0, 0.0, 2.0, 1.0), centre=(1.0, 0.5))
+    parts = {"m": middle, "a": unit, "b": unit}
+    placed = {name: Placed(parts[name], x, y, mirrored, [], name)
+              for name, x, y, mirrored in kq_core.place_row(parts, ["a", "m", "b"], 0.0)[0]}
+    assert placed["m"].point(*middle.centre)[0] == pytest.approx(0.0)
+    assert placed["a"].point(*unit.centre)[0] == pytest.approx(-placed["b"].point(*unit.centre)[0])
+    assert placed["b"].outline()[0] == pytest.approx(3.0 + kq_core.DEVICE_GAP)
+
+
+def test_centroids_are_weighted_and_offset_from_the_reference():
+    unit = Part("unit", [], (0.0, 0.0, 2.0, 2.0), centre=(1.0, 1.0), weight=1.0)
+    double = Part("double", [], (0.0, 0.0, 2.0, 2.0), centre=(1.0, 1.0), weight=2.0)
+    items = [Placed(unit, 0.0, 0.0, False, [], "ref/1"), Placed(unit, 4.0, 0.0, False, [], "ref/2"),
+             Placed(double, 0.0, 6.0, False, [], "other/1"), Placed(unit, 6.0, 6.0, True, [], "other/2")]
+    rows = kq_core.centroids(items, [("sinks", [("ref", ["ref/*"]), ("other", ["other/*"])])])
+    assert rows[0][1:] == ("ref", 2, pytest.approx(3.0), pytest.approx(1.0), 0.0, 0.0)
+    # the mirrored unit's middle lies at 6 - 1 = 5, so (2 x 1 + 5) / 3
+    assert rows[1][3:] == pytest.approx((7.0 / 3, 7.0, 7.0 / 3 - 3.0, 6.0))
+    turned = kq_core.centroids(items, [("sinks", [("other", ["other/*"]), ("ref", ["ref/*"])])])
+    assert turned[1][5:] == pytest.approx((3.0 - 7.0 / 3, -6.0))
+    with pytest.raises(LayoutError, match="sinks, absent: no device matches none/"):
+        kq_core.centroids(items, [("sinks", [("ref", ["ref/*"]), ("absent", ["none/*"])])])
+
+
+@pytest.mark.parametrize("order", ["channel first", "tap first"])
+def test_tail_rows_get_one_pitch(order):
+    nets = {0: {"a", "b", "c", "d"}, 1: {"a"}}
+    channel = kq_core.tracks_for(nets[0], 0.0)[1]
+    tap_gap = 2 * kq_core.TAP_GAP + 0.5
+    if order == "channel first":
+        sequence = [("row", 0, 0), ("channel", 0), ("row", 1, 0), ("tap", 1), ("row", 2, 1)]
+        padded = 2
+    else:
+        sequence = [("row", 0, 0), ("tap", 1), ("row", 1, 0), ("channel", 0), ("row", 2, 1)]
+        padded = 0
+    result = kq_core.even_tails(sequence, 0, nets, 0.5)
+    spaces = [entry[1] for entry in result if entry[0] == "space"]
+    assert sum(spaces) == pytest.approx(channel - tap_gap, abs=kq_core.GRID)
+    assert len(spaces) == 2
+    rows = [index for index, entry in enumerate(result) if entry[0] == "row"]
+    tap = [index for index, entry in enumerate(result) if entry[0] == "tap"][0]
+    assert rows[padded // 2] < tap - 1 and result[tap - 1][0] == result[tap + 1][0] == "space"
+
+
+def test_tail_rows_without_a_tap_are_spaced_apart():
+    nets = {0: {"a", "b", "c", "d"}}
+    sequence = [("row", 0, 0), ("channel", 0), ("row", 1, 0), ("row", 2, 0)]
+    result = kq_core.even_tails(sequence, 0, nets, 0.5)
+    assert result[3] == ("space", pytest.approx(kq_core.tracks_for(nets[0], 0.0)[1]))

@@ -33,3 +33,11 @@ With the area as its only row, the configuration's spec check ended in 'error ru
 ## Rows closer than the tie strips hold them
 
 With the tie strips between row pairs removed (the planted fault), the rows moved together and DRC found TGO.e (ThickGateOx space 0.86 um) and EXTB.c (EXTBlock space to pSD 0.31 um) besides LU.b. The strips therefore also keep these spacings, and a row pair placed without a strip between needs its own gap.
+
+## Core over its area row
+
+The first placement of the split doublets (five rows of 20 Nx = 2 units, the gain quad in two rows, the tail sinks in three) measured 272.2 x 597.4 um, 162,612 um², over the 160,000 um² of the row core_area. The cascode bias resistor and the adder tail had a row of their own, 35 um wide. They now sit at the ends of the row of IB1 sinks and common-mode devices, which saved one row, and the core measures 272.2 x 581.5 um.
+
+## Tail rows evenly spaced, and the planted fault
+
+The tail sinks lie in three rows, of which the first two are a channel apart and the last two a tap strip apart, so the script adds space round that strip to give the rows one pitch. The first version stopped when the gap it had to pad held no tap strip, and with the planted fault (tie strips left out) `make layout` failed with 'tail rows 16 and 17 are 9.60 um too close', so sign-off counted the fault as not caught. The space is now added between the rows where there is no strip, and the fault builds and fails DRC on LU.b (35 places), pSD.a (16), EXTB.c (10) and TGO.e (5).
