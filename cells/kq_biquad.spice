@@ -7,10 +7,10 @@
 * The 1:4 halves have equal current density at balance and together give 0.64 of a plain
 * pair's gm, so the doublet's current sets a1 and Q0 as before.
 * The kit draws one area error for every npn13G2 instance whatever its Nx, so each half is
-* built from many units to average the ratio's error: ten Nx=1 for area 1 and twenty Nx=2
-* for area 4, at one current density. Five Nx=2 for area 1 left g1's share of the 1/Q spread
-* at 0.030 rms (note on the doublet splits).
-xq1a1 N1N EP TAIL1A GND npn13G2 Nx=1 selft=0 ; half A, area 1, 2.8 uA, npn13g2_nx1.csv row 56
+* built from many units to average the ratio's error: eleven Nx=1 for area 1 and twenty-two
+* Nx=2 for area 4, at one current density. With ten Nx=1 the extraction wrote the area-1 side
+* as one nx=10 device, which draws one area error (note on the doublet splits).
+xq1a1 N1N EP TAIL1A GND npn13G2 Nx=1 selft=0 ; half A, area 1, 2.5 uA, npn13g2_nx1.csv row 56
 xq1a2 N1N EP TAIL1A GND npn13G2 Nx=1 selft=0
 xq1a3 N1N EP TAIL1A GND npn13G2 Nx=1 selft=0
 xq1a4 N1N EP TAIL1A GND npn13G2 Nx=1 selft=0
@@ -20,7 +20,8 @@ xq1a7 N1N EP TAIL1A GND npn13G2 Nx=1 selft=0
 xq1a8 N1N EP TAIL1A GND npn13G2 Nx=1 selft=0
 xq1a9 N1N EP TAIL1A GND npn13G2 Nx=1 selft=0
 xq1a10 N1N EP TAIL1A GND npn13G2 Nx=1 selft=0
-xq1b1 N1P EN TAIL1A GND npn13G2 Nx=2 selft=0 ; half A, area 4, 5.7 uA, the density of npn13g2_nx10.csv row 66
+xq1a11 N1N EP TAIL1A GND npn13G2 Nx=1 selft=0
+xq1b1 N1P EN TAIL1A GND npn13G2 Nx=2 selft=0 ; half A, area 4, 5.1 uA, the density of npn13g2_nx1.csv row 56
 xq1b2 N1P EN TAIL1A GND npn13G2 Nx=2 selft=0
 xq1b3 N1P EN TAIL1A GND npn13G2 Nx=2 selft=0
 xq1b4 N1P EN TAIL1A GND npn13G2 Nx=2 selft=0
@@ -40,6 +41,8 @@ xq1b17 N1P EN TAIL1A GND npn13G2 Nx=2 selft=0
 xq1b18 N1P EN TAIL1A GND npn13G2 Nx=2 selft=0
 xq1b19 N1P EN TAIL1A GND npn13G2 Nx=2 selft=0
 xq1b20 N1P EN TAIL1A GND npn13G2 Nx=2 selft=0
+xq1b21 N1P EN TAIL1A GND npn13G2 Nx=2 selft=0
+xq1b22 N1P EN TAIL1A GND npn13G2 Nx=2 selft=0
 xq1c1 N1N EP TAIL1B GND npn13G2 Nx=2 selft=0 ; half B, area 4
 xq1c2 N1N EP TAIL1B GND npn13G2 Nx=2 selft=0
 xq1c3 N1N EP TAIL1B GND npn13G2 Nx=2 selft=0
@@ -60,6 +63,8 @@ xq1c17 N1N EP TAIL1B GND npn13G2 Nx=2 selft=0
 xq1c18 N1N EP TAIL1B GND npn13G2 Nx=2 selft=0
 xq1c19 N1N EP TAIL1B GND npn13G2 Nx=2 selft=0
 xq1c20 N1N EP TAIL1B GND npn13G2 Nx=2 selft=0
+xq1c21 N1N EP TAIL1B GND npn13G2 Nx=2 selft=0
+xq1c22 N1N EP TAIL1B GND npn13G2 Nx=2 selft=0
 xq1d1 N1P EN TAIL1B GND npn13G2 Nx=1 selft=0 ; half B, area 1
 xq1d2 N1P EN TAIL1B GND npn13G2 Nx=1 selft=0
 xq1d3 N1P EN TAIL1B GND npn13G2 Nx=1 selft=0
@@ -70,9 +75,10 @@ xq1d7 N1P EN TAIL1B GND npn13G2 Nx=1 selft=0
 xq1d8 N1P EN TAIL1B GND npn13G2 Nx=1 selft=0
 xq1d9 N1P EN TAIL1B GND npn13G2 Nx=1 selft=0
 xq1d10 N1P EN TAIL1B GND npn13G2 Nx=1 selft=0
+xq1d11 N1P EN TAIL1B GND npn13G2 Nx=1 selft=0
 
 * diode loads at the density of g1, carrying the collector currents of g1 and g3
-xd1a VCC VCC N1P GND npn13G2 Nx=10 selft=0 ; 28 uA each, RE/re 0.3 % as the units of g1
+xd1a VCC VCC N1P GND npn13G2 Nx=10 selft=0 ; 28 uA each, RE/re 0.3 %, g1 units at 10 % less density
 xd1b VCC VCC N1P GND npn13G2 Nx=10 selft=0
 xd1c VCC VCC N1P GND npn13G2 Nx=10 selft=0
 xd1d VCC VCC N1P GND npn13G2 Nx=10 selft=0
@@ -100,7 +106,7 @@ xq2g N2P N1N TAIL2 GND npn13G2 Nx=10 selft=0
 xq2h N2P N1N TAIL2 GND npn13G2 Nx=10 selft=0
 
 * g3, feedback from node 2 into node 1, a 1:4 doublet built as g1
-xq3a1 N1P N2P TAIL3A GND npn13G2 Nx=1 selft=0 ; half A, area 1, 1.7 uA, npn13g2_nx1.csv row 54
+xq3a1 N1P N2P TAIL3A GND npn13G2 Nx=1 selft=0 ; half A, area 1, 1.5 uA, npn13g2_nx1.csv row 54
 xq3a2 N1P N2P TAIL3A GND npn13G2 Nx=1 selft=0
 xq3a3 N1P N2P TAIL3A GND npn13G2 Nx=1 selft=0
 xq3a4 N1P N2P TAIL3A GND npn13G2 Nx=1 selft=0
@@ -110,7 +116,8 @@ xq3a7 N1P N2P TAIL3A GND npn13G2 Nx=1 selft=0
 xq3a8 N1P N2P TAIL3A GND npn13G2 Nx=1 selft=0
 xq3a9 N1P N2P TAIL3A GND npn13G2 Nx=1 selft=0
 xq3a10 N1P N2P TAIL3A GND npn13G2 Nx=1 selft=0
-xq3b1 N1N N2N TAIL3A GND npn13G2 Nx=2 selft=0 ; half A, area 4, 3.4 uA, the density of npn13g2_nx10.csv row 64
+xq3a11 N1P N2P TAIL3A GND npn13G2 Nx=1 selft=0
+xq3b1 N1N N2N TAIL3A GND npn13G2 Nx=2 selft=0 ; half A, area 4, 3.1 uA, the density of npn13g2_nx1.csv row 54
 xq3b2 N1N N2N TAIL3A GND npn13G2 Nx=2 selft=0
 xq3b3 N1N N2N TAIL3A GND npn13G2 Nx=2 selft=0
 xq3b4 N1N N2N TAIL3A GND npn13G2 Nx=2 selft=0
@@ -130,6 +137,8 @@ xq3b17 N1N N2N TAIL3A GND npn13G2 Nx=2 selft=0
 xq3b18 N1N N2N TAIL3A GND npn13G2 Nx=2 selft=0
 xq3b19 N1N N2N TAIL3A GND npn13G2 Nx=2 selft=0
 xq3b20 N1N N2N TAIL3A GND npn13G2 Nx=2 selft=0
+xq3b21 N1N N2N TAIL3A GND npn13G2 Nx=2 selft=0
+xq3b22 N1N N2N TAIL3A GND npn13G2 Nx=2 selft=0
 xq3c1 N1P N2P TAIL3B GND npn13G2 Nx=2 selft=0 ; half B, area 4
 xq3c2 N1P N2P TAIL3B GND npn13G2 Nx=2 selft=0
 xq3c3 N1P N2P TAIL3B GND npn13G2 Nx=2 selft=0
@@ -150,6 +159,8 @@ xq3c17 N1P N2P TAIL3B GND npn13G2 Nx=2 selft=0
 xq3c18 N1P N2P TAIL3B GND npn13G2 Nx=2 selft=0
 xq3c19 N1P N2P TAIL3B GND npn13G2 Nx=2 selft=0
 xq3c20 N1P N2P TAIL3B GND npn13G2 Nx=2 selft=0
+xq3c21 N1P N2P TAIL3B GND npn13G2 Nx=2 selft=0
+xq3c22 N1P N2P TAIL3B GND npn13G2 Nx=2 selft=0
 xq3d1 N1N N2N TAIL3B GND npn13G2 Nx=1 selft=0 ; half B, area 1
 xq3d2 N1N N2N TAIL3B GND npn13G2 Nx=1 selft=0
 xq3d3 N1N N2N TAIL3B GND npn13G2 Nx=1 selft=0
@@ -160,6 +171,7 @@ xq3d7 N1N N2N TAIL3B GND npn13G2 Nx=1 selft=0
 xq3d8 N1N N2N TAIL3B GND npn13G2 Nx=1 selft=0
 xq3d9 N1N N2N TAIL3B GND npn13G2 Nx=1 selft=0
 xq3d10 N1N N2N TAIL3B GND npn13G2 Nx=1 selft=0
+xq3d11 N1N N2N TAIL3B GND npn13G2 Nx=1 selft=0
 
 * node 2 loads, a fixed part from a diode on TAILF and a part set by the common-mode loop
 * The fixed part carries three quarters of g2's current, which lowers the loop's gain and

@@ -33,10 +33,11 @@ MODELS = {
     "cap_cmim": ("cmim", ["top", "bottom"]),
 }
 
-# g1 and g3 doublet halves as blocks of five rows, each row holding two Nx=1 area-1
-# units and four Nx=2 area-4 units in an order that reads the same both ways, so
-# that area 1 and area 4 share the half's middle in every row whatever the row
-# pitch; halves B mirrored. g1 lies next to the axis, which keeps E and F short: their
+# g1 and g3 doublet halves as blocks of five rows, each row holding Nx=1 area-1 and
+# Nx=2 area-4 units at one emitter ratio of 1:4 in an order that reads the same both
+# ways, so that area 1 and area 4 share the half's middle in every row whatever the
+# row pitch; halves B mirrored. The eleventh area-1 unit of each half and two area-4
+# units go to the ends of the g2 rows, again as 1:4 groups that read the same both ways. g1 lies next to the axis, which keeps E and F short: their
 # wiring lowers the 20 MHz range more than node 2's, and with g3 there instead the
 # range ratio fell to 9.86 at fast_hot.
 AREA_ONE_PATTERNS = ["144441", "414414", "441144", "414414", "144441"]
@@ -70,8 +71,10 @@ ROWS = [
     ["xdq3", "xgain.xq12d", "xgain.xq11d", "xgain.xq12e", "xgain.xq11e", "xgain.xq12f", "xgain.xq11f", "xdq4"],
     ["xdq5", "xgain.xq13c", "xgain.xq13b", "xgain.xq13a", "xgain.xq14a", "xgain.xq14b", "xgain.xq14c", "xdq6"],
     ["xdq7", "xadder.xq3", "xadder.xq1", "xadder.xq2", "xadder.xq4", "xdq8"],
-    ["xdq9", "xbiquad.xq2b", "xbiquad.xq2a", "xbiquad.xq2e", "xbiquad.xq2f", "xdq10"],
-    ["xdq11", "xbiquad.xq2g", "xbiquad.xq2h", "xbiquad.xq2c", "xbiquad.xq2d", "xdq12"],
+    ["xdq9", "xbiquad.xq1b21", "xbiquad.xq1a11", "xbiquad.xq1b22", "xbiquad.xq2b", "xbiquad.xq2a",
+     "xbiquad.xq2e", "xbiquad.xq2f", "xbiquad.xq1c22", "xbiquad.xq1d11", "xbiquad.xq1c21", "xdq10"],
+    ["xdq11", "xbiquad.xq3b21", "xbiquad.xq3a11", "xbiquad.xq3b22", "xbiquad.xq2g", "xbiquad.xq2h",
+     "xbiquad.xq2c", "xbiquad.xq2d", "xbiquad.xq3c22", "xbiquad.xq3d11", "xbiquad.xq3c21", "xdq12"],
     *doublet_rows(),
     ["xdq23", "xbiquad.xd1d", "xbiquad.xd1c", "xbiquad.xd1b", "xbiquad.xd1a",
      "xbiquad.xd2a", "xbiquad.xd2b", "xbiquad.xd2c", "xbiquad.xd2d", "xdq24"],

@@ -4,12 +4,12 @@ The kit's mismatch library draws one area factor for every npn13G2 instance, wit
 
 | Group | Before | Now |
 |---|---|---|
-| doublet half, area 1 | one Nx = 10 | ten Nx = 1 |
-| doublet half, area 4 | four Nx = 10 | twenty Nx = 2 |
+| doublet half, area 1 | one Nx = 10 | eleven Nx = 1 |
+| doublet half, area 4 | four Nx = 10 | twenty-two Nx = 2 |
 | gain pair, each side | three Nx = 10 in one row | six Nx = 5, a cross-coupled quad |
 | fixed-load sink xmtf | one finger of 12 um | two fingers of 6 um |
 
-The ratio inside a half thus scatters by 3.9 % instead of 11.2 %. The saturation current and every other DC parameter of npn13G2 scale linearly with Nx, so units of Nx = 1 and Nx = 2 keep the 1:4 ratio exactly. The area-1 units run at the current of npn13g2_nx1.csv rows 56 (g1) and 54 (g3) on the 20 MHz range, the density of the Nx = 10 devices before. xmtf has two half-width fingers so that its centroid can lie on the reference xmb2's (note on the core floor plan).
+The ratio inside a half thus scatters by 3.7 % instead of 11.2 %. The saturation current and every other DC parameter of npn13G2 scale linearly with Nx, so units of Nx = 1 and Nx = 2 keep the 1:4 ratio exactly. The area-1 units run at the current of npn13g2_nx1.csv rows 56 (g1) and 54 (g3) on the 20 MHz range, 10 % under the density of the Nx = 10 devices before, since eleven units share the current of ten. xmtf has two half-width fingers so that its centroid can lie on the reference xmb2's (note on the core floor plan).
 
 ## Share of the spread
 
@@ -25,13 +25,13 @@ Method: the cells of the working tree copied to a scratch folder under build/, `
 
 The ratio scatter predicts 0.45 of the first column for five Nx = 2 units and 0.35 for ten Nx = 1 units. The 48 seeds give 0.53 and 0.38 for g1 and 0.52 and 0.37 for g3. With every other device at `mm_ok=0` the draws of one group follow each other from seed to seed, so the g1 and g3 rows of one column come from the same random numbers and are not independent samples.
 
-## The extracted netlist merges the area-1 units
+## Why eleven area-1 units
 
-The extraction that the whole filter's benches simulate (`make extract`, from `signoff extract`) holds each half's ten area-1 units as one npn13G2 with nx=10, while Magic's own netlist of the same layout (flat.spice of the run) holds all 194 devices. The twenty area-4 units of each half and the six Nx = 5 units of each side of the gain pair stay separate. The trial with five Nx = 2 units came out the same way. A mismatch sample of the extracted core therefore draws one area factor for the area-1 side, as before the split, and the sign-off's sample runs see only the gain from the area-4 side (a ratio scatter of 10.2 % against 11.2 %). The figures above are schematic runs, which keep every instance.
+The extraction that the whole filter's benches simulate (`make extract`, from `signoff extract`) writes the npn13G2 emitters that share all four nets as devices of one Nx. When their count equals an Nx that the schematic uses (1, 2, 5 or 10 here), it writes one device of that Nx, so ten Nx = 1 area-1 units, or five Nx = 2 in a trial, came out as one npn13G2 with nx=10, while Magic's own netlist of the same layout held every unit. A mismatch sample of that netlist drew one area factor for the area-1 side, as before the split. The count that no Nx matches is written as drawn, so each half now has eleven Nx = 1 area-1 units against twenty-two Nx = 2 area-4 units (emitters 11 to 44), and the extracted netlist holds eleven nx=1 and twenty-two nx=2 devices for each half (`make extract`, working tree of 2026-12-25). The shares of the spread above were measured with ten area-1 units. With eleven and twenty-two the ratio scatter predicts 0.95 of the ten-unit figures, and they were not measured again.
 
 ## The filter on the new extraction
 
-The new extracted core lowers f0 by 0.7 % on the 2 MHz range and by 1.1 % on the 20 MHz range, and the trimmed code rises by one step on both ranges, because the added wiring (note on the core floor plan) lowers the loop's Q as well. Runs of `signoff sim signoff/klobiquad.toml BENCH --corner tt --samples 0` on the extracted core, kq_bias and kq_dac schematic, before (layout of commit 1d8783f) and after the change:
+These runs used the layout with ten area-1 units a half. The new extracted core lowers f0 by 0.7 % on the 2 MHz range and by 1.1 % on the 20 MHz range, and the trimmed code rises by one step on both ranges, because the added wiring (note on the core floor plan) lowers the loop's Q as well. Runs of `signoff sim signoff/klobiquad.toml BENCH --corner tt --samples 0` on the extracted core, kq_bias and kq_dac schematic, before (layout of commit 1d8783f) and after the change:
 
 | Figure | Before | After |
 |---|---|---|

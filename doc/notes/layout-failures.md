@@ -41,3 +41,7 @@ The first placement of the split doublets (five rows of 20 Nx = 2 units, the gai
 ## Tail rows evenly spaced, and the planted fault
 
 The tail sinks lie in three rows, of which the first two are a channel apart and the last two a tap strip apart, so the script adds space round that strip to give the rows one pitch. The first version stopped when the gap it had to pad held no tap strip, and with the planted fault (tie strips left out) `make layout` failed with 'tail rows 16 and 17 are 9.60 um too close', so sign-off counted the fault as not caught. The space is now added between the rows where there is no strip, and the fault builds and fails DRC on LU.b (35 places), pSD.a (16), EXTB.c (10) and TGO.e (5).
+
+## Eleventh area-1 unit in a row of its own
+
+With eleven area-1 and twenty-two area-4 units a half, the eleventh unit and two area-4 units of every half were first drawn as a sixth doublet row (414). The core grew to 272.2 x 595.4 um, and `signoff run signoff/kq_core.toml` failed the row core_area at 162,054 um² against 160,000. The groups now sit at the ends of the two g2 rows, which are shorter than the doublet rows, and the core is 159,590 um².

@@ -9,8 +9,8 @@ The transistors and resistors sit in rows above the capacitor arrays. Each row i
 | gain stage | six Nx = 5 devices a side as a cross-coupled quad over two rows, ABABAB over BABABA, the Nx = 1 followers at the ends of the lower row and a dummy beyond each end of both rows; cascodes in the row above |
 | rsil loads | the ten units of both loads interleaved in one row under the gain stage, mirrored |
 | adder | pair and followers in one row, mirrored, with end dummies |
-| g1, g3 | five rows, each holding in every doublet half two Nx = 1 area-1 units and four Nx = 2 area-4 units in an order that reads the same both ways (144441, 414414, 441144, 414414, 144441); g1 next to the axis, g3 outside it, halves B mirrored, end dummies |
-| g2 | eight devices as a cross-coupled pair of rows with end dummies |
+| g1, g3 | five rows, each holding in every doublet half two Nx = 1 area-1 units and four Nx = 2 area-4 units in an order that reads the same both ways (144441, 414414, 441144, 414414, 144441), and the eleventh area-1 unit with two area-4 units (414) at the ends of the g2 rows, g1's in the lower and g3's in the upper; g1 next to the axis, g3 outside it, halves B mirrored, end dummies |
+| g2 | eight devices as a cross-coupled pair of rows with end dummies, between the doublets' 414 groups |
 | diodes | sixteen devices as a cross-coupled pair of rows with end dummies |
 | node-2 loads | one row of pmosHV, the large mirrors drawn in two parts each, mirrored |
 | IB1 sinks | one row with the common-mode devices, the cascode bias resistor at the left end and the adder tail at the right |
@@ -27,28 +27,28 @@ The script prints the centroid of every matched group, weighted by emitters (npn
 
 | Group | Member | Count | x (um) | y (um) | Offset x (um) | Offset y (um) |
 |---|---|---|---|---|---|---|
-| g1 half A | area 4 | 20 | -28.600 | 149.475 | 0.000 | 0.000 |
-| g1 half A | area 1 | 10 | -28.600 | 149.474 | 0.000 | 0.000 |
-| g1 half B | area 4 | 20 | 28.600 | 149.475 | 0.000 | 0.000 |
-| g1 half B | area 1 | 10 | 28.600 | 149.474 | 0.000 | 0.000 |
-| g3 half A | area 4 | 20 | -85.800 | 149.475 | 0.000 | 0.000 |
-| g3 half A | area 1 | 10 | -85.800 | 149.474 | 0.000 | 0.000 |
-| g3 half B | area 4 | 20 | 85.800 | 149.475 | 0.000 | 0.000 |
-| g3 half B | area 1 | 10 | 85.800 | 149.474 | 0.000 | 0.000 |
-| g2 | N2N side | 4 | 0.000 | 102.438 | 0.000 | 0.000 |
-| g2 | N2P side | 4 | 0.000 | 102.438 | 0.000 | 0.000 |
-| diode loads | N1P | 8 | 0.000 | 201.048 | 0.000 | 0.000 |
-| diode loads | N1N | 8 | 0.000 | 201.048 | 0.000 | 0.000 |
+| g1 half A | area 4 | 22 | -31.836 | 148.912 | 0.000 | 0.000 |
+| g1 half A | area 1 | 11 | -31.836 | 148.912 | 0.000 | 0.000 |
+| g1 half B | area 4 | 22 | 31.836 | 148.912 | 0.000 | 0.000 |
+| g1 half B | area 1 | 11 | 31.836 | 148.912 | 0.000 | 0.000 |
+| g3 half A | area 4 | 22 | -83.836 | 150.649 | 0.000 | 0.000 |
+| g3 half A | area 1 | 11 | -83.836 | 150.649 | 0.000 | 0.000 |
+| g3 half B | area 4 | 22 | 83.836 | 150.649 | 0.000 | 0.000 |
+| g3 half B | area 1 | 11 | 83.836 | 150.649 | 0.000 | 0.000 |
+| g2 | N2N side | 4 | 0.000 | 104.838 | 0.000 | 0.000 |
+| g2 | N2P side | 4 | 0.000 | 104.838 | 0.000 | 0.000 |
+| diode loads | N1P | 8 | 0.000 | 205.848 | 0.000 | 0.000 |
+| diode loads | N1N | 8 | 0.000 | 205.848 | 0.000 | 0.000 |
 | gain pair | XD side | 6 | 0.000 | 45.767 | 0.000 | 0.000 |
 | gain pair | XC side | 6 | 0.000 | 45.767 | 0.000 | 0.000 |
-| I2 sinks | xmb2 | 2 | 0.000 | 292.000 | 0.000 | 0.000 |
-| I2 sinks | g1 half A | 6 | 0.000 | 292.000 | 0.000 | 0.000 |
-| I2 sinks | g1 half B | 6 | 0.000 | 292.000 | 0.000 | 0.000 |
-| I2 sinks | g2 | 7 | 0.000 | 292.000 | 0.000 | 0.000 |
-| I2 sinks | g3 half A | 6 | 0.000 | 292.000 | 0.000 | 0.000 |
-| I2 sinks | g3 half B | 6 | 0.000 | 292.000 | 0.000 | 0.000 |
-| I2 sinks | common mode | 2 | 0.000 | 292.000 | 0.000 | 0.000 |
-| I2 sinks | fixed load | 2 | 0.000 | 292.000 | 0.000 | 0.000 |
+| I2 sinks | xmb2 | 2 | 0.000 | 296.800 | 0.000 | 0.000 |
+| I2 sinks | g1 half A | 6 | 0.000 | 296.800 | 0.000 | 0.000 |
+| I2 sinks | g1 half B | 6 | 0.000 | 296.800 | 0.000 | 0.000 |
+| I2 sinks | g2 | 7 | 0.000 | 296.800 | 0.000 | 0.000 |
+| I2 sinks | g3 half A | 6 | 0.000 | 296.800 | 0.000 | 0.000 |
+| I2 sinks | g3 half B | 6 | 0.000 | 296.800 | 0.000 | 0.000 |
+| I2 sinks | common mode | 2 | 0.000 | 296.800 | 0.000 | 0.000 |
+| I2 sinks | fixed load | 2 | 0.000 | 296.800 | 0.000 | 0.000 |
 | cascodes | D side | 3 | -37.425 | 65.323 | 0.000 | 0.000 |
 | cascodes | C side | 3 | 37.425 | 65.323 | 74.850 | 0.000 |
 | rsil loads | RC1 | 5 | -3.220 | 24.470 | 0.000 | 0.000 |
@@ -57,8 +57,8 @@ The script prints the centroid of every matched group, weighted by emitters (npn
 | adder pair | F side | 1 | 12.475 | 85.333 | 24.950 | 0.000 |
 | adder followers | C side | 1 | -37.425 | 85.333 | 0.000 | 0.000 |
 | adder followers | D side | 1 | 37.425 | 85.333 | 74.850 | 0.000 |
-| node 2 loads | N2P | 3 | -63.295 | 224.875 | 0.000 | 0.000 |
-| node 2 loads | N2N | 3 | 61.295 | 224.875 | 124.589 | 0.000 |
+| node 2 loads | N2P | 3 | -63.295 | 229.675 | 0.000 | 0.000 |
+| node 2 loads | N2N | 3 | 61.295 | 229.675 | 124.589 | 0.000 |
 | 2C1 | N1P top | 8 | 0.000 | -111.700 | 0.000 | 0.000 |
 | 2C1 | N1N top | 8 | 0.000 | -111.700 | 0.000 | 0.000 |
 | C1 floating | N2P top | 3 | -28.500 | -93.200 | 0.000 | 0.000 |
@@ -68,18 +68,18 @@ The script prints the centroid of every matched group, weighted by emitters (npn
 
 ## Size and wiring capacitance
 
-The drawn core measures 272.2 x 581.5 um (158,284 um², the figure kq_core.area_um2 of LVS in `signoff run signoff/kq_core.toml`, working tree of 2026-12-25). Magic's extraction of that layout by `make extract` (capacitance only, 4.25 pF of wiring in all) puts the following on the signal nets.
+The drawn core measures 272.2 x 586.3 um (159,590 um², the figure kq_core.area_um2 of LVS in `signoff run signoff/kq_core.toml`, working tree of 2026-12-25, against the 160,000 um² of the row core_area). Magic's extraction of that layout by `make extract` (capacitance only, 4.37 pF of wiring in all) puts the following on the signal nets.
 
 | Net | Wiring (fF) | To GND (fF) | To its twin (fF) |
 |---|---|---|---|
-| N1P, N1N | 884, 879 | 349, 392 | 245 |
-| N2P, N2N | 587, 615 | 229, 217 | 169 |
-| E, F | 144, 141 | 60, 30 | |
-| C, D | 61, 60 | 29, 15 | |
+| N1P, N1N | 906, 901 | 355, 392 | 254 |
+| N2P, N2N | 606, 627 | 231, 220 | 174 |
+| E, F | 182, 166 | 76, 36 | 44 |
+| C, D | 61, 60 | 29, 15 | 14 |
 
-The layout of 2026-12-24, with single area-1 devices in the doublets, had 0.71 pF on each node-1 net, 0.45 and 0.46 pF on the node-2 nets, 56 and 55 fF on E and F, and 3.49 pF in all. The node-1, node-2, E and F nets now reach 120 doublet units over five rows instead of 20 over four, and their tracks run in three channels across the doublet rows, which adds 0.17 pF to node 1 and 0.14 to 0.16 pF to node 2.
+The layout of 2026-12-24, with single area-1 devices in the doublets, had 0.71 pF on each node-1 net, 0.45 and 0.46 pF on the node-2 nets, 56 and 55 fF on E and F, and 3.49 pF in all. The node-1, node-2, E and F nets now reach 132 doublet units over seven rows instead of 20 over four, and their tracks run in three channels across the doublet rows and in the channels of the g2 rows, which adds 0.19 pF to node 1 and 0.16 pF to node 2. A sixth doublet row for the eleventh units instead of the ends of the g2 rows made the core 162,054 um², over the row core_area.
 
-g1 lies next to the axis, because the wiring on E and F lowers the 20 MHz range more than the wiring on node 2 does. With g3 next to the axis instead, E and F carried 222 and 199 fF and the node-2 nets 540 and 558 fF, and `signoff sim signoff/klobiquad.toml func --corner tt,slow_cold,fast_hot --samples 0` gave a range ratio of 9.859 at fast_hot, under the 9.9 of the row range_ratio. With g1 next to the axis the same command gave 9.903 to 10.045. Both runs used the extracted core, with kq_bias and kq_dac schematic.
+g1 lies next to the axis, because the wiring on E and F lowers the 20 MHz range more than the wiring on node 2 does. With g3 next to the axis instead, E and F carried 222 and 199 fF and the node-2 nets 540 and 558 fF, and `signoff sim signoff/klobiquad.toml func --corner tt,slow_cold,fast_hot --samples 0` gave a range ratio of 9.859 at fast_hot, under the 9.9 of the row range_ratio. With g1 next to the axis the same command gave 9.903 to 10.045, on the layout that still had ten area-1 units a half. Both runs used the extracted core, with kq_bias and kq_dac schematic.
 
 ## Departures from the plan
 
