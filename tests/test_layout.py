@@ -189,13 +189,13 @@ def test_split_into_listed_fingers():
         kq_core.split([device], {"xmt": [2, 2]})
 
 
-def test_layout_reads_the_first_of_two_definitions(tmp_path):
+def test_layout_stops_on_a_subcircuit_defined_twice(tmp_path):
     text = CORE.read_text()
     repeated = text + "\n.subckt pair VCC GND A B OUT TAIL\nxqz OUT A TAIL GND npn13G2 Nx=10 selft=0\n.ends pair\n"
     path = tmp_path / "core.spice"
     path.write_text(repeated)
-    names = sorted(device.name for device in kq_core.read_netlist(path))
-    assert names == ["xc", "xmt", "xpair.xqa", "xpair.xqb"]
+    with pytest.raises(LayoutError, match="defined twice"):
+        kq_core.read_netlist(path)
 
 
 def test_placement_table_matches_the_core():
