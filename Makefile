@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/klobiquad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tables test rules extract signoff check demo model dr crossings plots layout clean
+.PHONY: all deps tables test rules extract signoff check demo model dr opsweep crossings plots layout clean
 
 all: tables
 
@@ -38,6 +38,9 @@ model: deps extract
 
 dr: deps extract
 	signoff sim $(CONFIG) model_check_2m model_check_20m --corner tt,slow_cold,fast_hot --samples 0
+
+opsweep: deps extract
+	signoff sim $(CONFIG) opsweep --corner tt,slow_cold,fast_hot --samples 0
 
 CROSSINGS := ss_bcs_hot,ff_wcs_cold,ff_bcs_hot_low,ss_wcs_hot,ff_bcs_cold
 

@@ -1,9 +1,11 @@
-"""Start-up settle time of klobiquad from benches/startup.sp.
+"""Start-up settle time of klobiquad from the start-up benches.
 
 Reads startup.dat in $SIGNOFF_DIR and prints settle_us only when every
-signal's value at 100 us lies within 20 % of its hand value at the corner.
+signal's value at the final time lies within 20 % of its hand value at the corner.
+The supply ramp and the final time are 10 us and 100 us unless given.
 """
 
+import argparse
 import math
 import os
 import sys
@@ -45,7 +47,7 @@ class StartupError(RuntimeError):
     pass
 
 
-def load(path):
+def load(path, final=FINAL_S):
     path = Path(path)
     if not path.is_file():
         raise StartupError(f"no waveform file {path}")
@@ -64,8 +66,8 @@ def load(path):
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         raise StartupError(f"{path.name}: time is not increasing")
-    if time[-1] < FINAL_S * 0.999:
-        raise StartupError(f"{path.name}: run ends at {time[-1] * 1e6:.2f} us, before 100 us")
+    if time[-1] < final * 0.999:
+        raise StartupError(f"{path.name}: run ends at {time[-1] * 1e6:.2f} us, before {final * 1e6:g} us")
     return {name: data[:, index] for index, name in enumerate(COLUMNS)}
 
 
@@ -117,8 +119,8 @@ def signals(waves, corner):
     }
 
 
-def final_value(time, values):
-    return float(np.interp(FINAL_S, time, values))
+def final_value(time, values, final=FINAL_S):
+    return float(np.interp(final, time, values))
 
 
 def settle_time(time, values, final, ramp_end=RAMP_END_S, band=SETTLE_BAND):
@@ -142,32 +144,45 @@ def settle_time(time, values, final, ramp_end=RAMP_END_S, band=SETTLE_BAND):
     return max(crossing - ramp_end, 0.0)
 
 
-def evaluate(waves, corner):
+def evaluate(waves, corner, ramp_end=RAMP_END_S, final=FINAL_S):
     time = waves["time"]
     hand = hand_values(corner)
     measured = signals(waves, corner)
-    finals = {name: final_value(time, values) for name, values in measured.items()}
+    finals = {name: final_value(time, values, final) for name, values in measured.items()}
     off = []
     for name, final in finals.items():
         ratio = final / hand[name]
         if not (1 - HAND_BAND) <= ratio <= (1 + HAND_BAND):
-            off.append(f"{name} is {final:.4g} at 100 us, {ratio:.3f} of its hand value {hand[name]:.4g}")
+            off.append(f"{name} is {final:.4g} at the final time, {ratio:.3f} of its hand value {hand[name]:.4g}")
     if off:
         raise StartupError("; ".join(off))
-    times = {name: settle_time(time, measured[name], finals[name]) for name in measured}
+    times = {name: settle_time(time, measured[name], finals[name], ramp_end) for name in measured}
     worst = max(times, key=times.get)
     return times[worst], worst, finals, hand
 
 
-def main(environ=None):
+def times(argv):
+    parser = argparse.ArgumentParser(description="start-up settle time after a supply ramp")
+    parser.add_argument("--ramp-us", type=float, default=RAMP_END_S * 1e6, help="end of the supply ramp")
+    parser.add_argument("--final-us", type=float, default=FINAL_S * 1e6, help="time of the final values")
+    arguments = parser.parse_args(argv)
+    ramp_end, final = arguments.ramp_us * 1e-6, arguments.final_us * 1e-6
+    if not (math.isfinite(ramp_end) and math.isfinite(final)) or not 0 < ramp_end < final:
+        raise StartupError(f"the ramp must end after 0 and before the final time, got {arguments.ramp_us:g} us "
+                           f"and {arguments.final_us:g} us")
+    return ramp_end, final
+
+
+def main(environ=None, argv=()):
     environ = os.environ if environ is None else environ
     try:
+        ramp_end, final = times(list(argv))
         folder = environ.get("SIGNOFF_DIR")
         if not folder:
             raise StartupError("SIGNOFF_DIR is not set")
         corner = corner_from_environment(environ)
-        waves = load(Path(folder) / "startup.dat")
-        settle, worst, finals, hand = evaluate(waves, corner)
+        waves = load(Path(folder) / "startup.dat", final)
+        settle, worst, finals, hand = evaluate(waves, corner, ramp_end, final)
     except StartupError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
@@ -179,4 +194,4 @@ def main(environ=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(argv=sys.argv[1:]))

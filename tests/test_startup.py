@@ -136,3 +136,55 @@ def test_unknown_resistor_corner_fails(tmp_path, capsys):
     environ = write(tmp_path, TT)
     environ["SIGNOFF_RES"] = "nokit"
     assert startup.main(environ) != 0
+
+
+def settling_after(time, ramp_end, tau, start=0.5):
+    after = np.clip(time - ramp_end, 0, None)
+    shape = 1 - (1 - start) * np.exp(-after / tau)
+    shape[time < ramp_end] = start * time[time < ramp_end] / ramp_end
+    return shape
+
+
+def write_ramp(folder, environ, time, shape):
+    corner = startup.corner_from_environment(environ)
+    hand = startup.hand_values(corner)
+    r_p, r_f = startup.resistances(corner)
+    flat = np.ones_like(time)
+    columns = np.column_stack([time, np.full_like(time, corner["vdd"]), hand["i_q"] * r_p * shape,
+                               hand["i_f"] * r_f * flat, hand["output_cm"] * flat, hand["output_cm"] * flat])
+    with open(folder / "startup.dat", "w") as handle:
+        handle.write(" ".join(startup.COLUMNS) + "\n")
+        np.savetxt(handle, columns, fmt="%.9e")
+    return dict(environ, SIGNOFF_DIR=str(folder))
+
+
+def test_slow_ramp_counts_from_its_own_end(tmp_path, capsys):
+    time = np.linspace(0, 1.1e-3, 22001)
+    environ = write_ramp(tmp_path, TT, time, settling_after(time, 1e-3, 4e-6))
+    assert startup.main(environ, ["--ramp-us", "1000", "--final-us", "1100"]) == 0
+    assert figure(capsys) == pytest.approx(4 * math.log(50), rel=0.02)
+
+
+def test_fast_ramp_counts_from_its_own_end(tmp_path, capsys):
+    time = np.linspace(0, 100e-6, 20001)
+    environ = write_ramp(tmp_path, TT, time, settling_after(time, 1e-6, 3e-6))
+    assert startup.main(environ, ["--ramp-us", "1"]) == 0
+    assert figure(capsys) == pytest.approx(3 * math.log(50), rel=0.02)
+
+
+def test_slow_ramp_judged_at_100_us_fails(tmp_path):
+    time = np.linspace(0, 1.1e-3, 22001)
+    environ = write_ramp(tmp_path, TT, time, settling_after(time, 1e-3, 4e-6))
+    assert startup.main(environ) != 0
+
+
+def test_run_shorter_than_the_final_time_fails(tmp_path):
+    time = np.linspace(0, 100e-6, 2001)
+    environ = write_ramp(tmp_path, TT, time, settling_after(time, 10e-6, 2e-6))
+    assert startup.main(environ, ["--ramp-us", "1000", "--final-us", "1100"]) != 0
+
+
+@pytest.mark.parametrize("argv", [["--ramp-us", "200"], ["--ramp-us", "0"], ["--ramp-us", "nan"]])
+def test_ramp_not_before_the_final_time_fails(tmp_path, argv):
+    environ = write(tmp_path, TT)
+    assert startup.main(environ, argv) != 0

@@ -1,6 +1,14 @@
 # Bias: operating point of the whole filter
 
-The operating point of klobiquad fails at scattered points of the 36-point sweep (-40, 27 and 85 C, 3.0, 3.3 and 3.6 V, trim code 0 and 63, RANGE low and high) when kq_bias is in place. Every run uses ngspice's default sequence (first Newton iteration, dynamic and true gmin stepping, source stepping, transient operating point) with reltol=1e-4 and method=gear. A failed run ends with NaN at every node.
+## Sweep of 2026-12-25, restructured cores
+
+Each delta-VBE core of kq_bias was redrawn so that no node is left without a diode or resistor to conduct (note on the bias design). `make opsweep` runs `signoff sim signoff/klobiquad.toml opsweep --corner tt,slow_cold,fast_hot --samples 0`, whose command bench benches/opsweep.py solves a plain `op` of the whole filter from zero in a fresh ngspice for each point: -40, 27 and 85 C, 3.0 and 3.6 V, trim codes 0 and 63, both ranges, at each of the three corners (72 points). It uses the sign-off's options (reltol=1e-4, method=gear, rshunt=1e12) and no nodesets, `.ic`, transient or temperature fallback. ngspice's own gmin and source stepping inside `op` count as converged, and its transient fallback counts as a failure. A point also fails when either core holds less than 0.8 or more than 1.2 times nf VT ln 8 across its resistor.
+
+Run on 2026-12-25 on this machine (ngspice 45, three of its eight cores), extracted core of the working tree on commit 1d8783f with this change to kq_bias, schematic bias and DAC: all 72 points converged by dynamic gmin stepping, `op_failures = 0` at each corner, and `make opsweep` took 2 min 21 s with the three corners side by side (after its rebuild of the layout and extraction). The restructured cores also converged at all 72 points with one npn13G2 against sixteen in each core, before the diodes were split, and with the split (seven against 128) before the IB2 cells were drawn as arrays.
+
+## Before the restructured cores
+
+The operating point of klobiquad failed at scattered points of the 36-point sweep (-40, 27 and 85 C, 3.0, 3.3 and 3.6 V, trim code 0 and 63, RANGE low and high) when kq_bias is in place. Every run uses ngspice's default sequence (first Newton iteration, dynamic and true gmin stepping, source stepping, transient operating point) with reltol=1e-4 and method=gear. A failed run ends with NaN at every node.
 
 ## Cause as far as it is known
 

@@ -1,6 +1,6 @@
 # Bias (kq_bias)
 
-kq_bias holds two delta-VBE cores that share one start-up circuit. The q core sets IB3 and IB1 through an rsil resistor R_P, and the f core sets IB2 through an rppd resistor R_F. Each core gives
+kq_bias holds two delta-VBE cores, each with a start-up of its own. The q core sets IB3 and IB1 through an rsil resistor R_P, and the f core sets IB2 through an rppd resistor R_F. Each core gives
 
 I = nf VT ln 8 / R,
 
@@ -8,22 +8,24 @@ where the factor 8 is a ratio of current densities in npn13G2 devices of equal s
 
 ## Circuit
 
-Both cores have the same loop. The left branch carries I/2 into one npn13G2 (diode-connected under an sg13_hv_nmos diode), and the right branch carries I into sixteen npn13G2 whose common emitter drives R. The two nmos devices hold the sixteen collectors 0.3 V above their bases, by the drop on an rppd resistor in the diode branch (xrv_q, xrv_f), so every npn13G2 sees at most one VBE and 0.3 V between collector and emitter. An sg13_hv_pmos mirror of two units against one, cascoded, forces the 2:1 branch currents. The cascode gates come from an rppd resistor in the diode branch (0.45 V at the branch current), which gives the mirror devices about 0.45 V of VSD and keeps their VDS equal to that of every output.
+Both cores have the same loop. The right branch carries I into 128 npn13G2 (Nx=1), diode-connected, whose joined emitters drive R and whose joined collectors and bases drive the bases of the left devices. The left branch carries I/2 from the mirror. An nmos diode on the left collector node (xmx_q, xmx_f) takes an eighth of it, so the seven left npn13G2 carry 7/16 I against I in the 128 right ones, which is N = 8 in current density. A copy of that nmos diode (xmf_q, xmf_f) draws the current of the mirror's reference (I/16, an eighth of the left unit), so the reference, the left branch and the right branch close one loop. If I rises, the left devices, which have no emitter resistor, take a larger share of their branch, the nmos diode and so the reference get less, and the mirror line rises. The loop gain is about 16.
 
-The q core's npn13G2 are Nx=10, and those of the f core Nx=2. RE/re is 0.0014 in the left device and 0.0002 in the others, so RE shifts I by about 0.06 %. The pmos mirror devices are long (L 5 um) and run at gm/ID 5.5, so a mirror offset enters I divided by ln 8 and multiplied by that low gm/ID, with little change over temperature.
+Every node has a diode or a resistor to conduct through in every state: the mirror line through the reference pmos, the left collector node through the nmos diode, the base node through the right devices and R. There is no collector clamp. The right devices see one VBE from collector to emitter and the left ones the gate voltage of the nmos diode, 0.93 to 1.03 V over the three corners, 0.25 to 0.34 V above their bases.
 
-Every output is a cascoded sg13_hv_pmos pair on the core's own mirror and cascode lines. IB3 is two q units (1:1 with the right branch), and IB1 is one device of 59 um (20 uA at tt). IB2 is ten f cells, each a unit source with its own cascode. Cell 1 is always on, and the gates of cells 2 to 10 are joined to the mirror line by an sg13_hv_pmos switch when RANGE is high and tied to VCC when RANGE is low. The switches carry no DC current, and each cell keeps its own cascode in both ranges. The nine switched cells are 8.46 um wide against 8 um for cell 1, so the current ratio of the ranges is 10.52. The extra 5.2 % makes up for the parasitic poles, which lower the 20 MHz range more than the 2 MHz range, and brings the ratio of the centre frequencies to 10.
+An sg13_hv_pmos mirror of two units against one forces the 2:1 branch currents, with long devices (L 5 um) at gm/ID 5.5, so a mirror offset enters I divided by ln 8 and multiplied by that low gm/ID. Every mirror device is cascoded. The cascode line hangs 0.45 V under the mirror line on an rppd resistor in the reference branch (xrb_q, 265 kohm at 1.7 uA, and xrb_f, 1.36 Mohm at 0.33 uA), bypassed by a cmim (2 pF and 0.7 pF) so that it adds no second slow pole to the loop.
+
+Every output is a cascoded sg13_hv_pmos pair on the core's own mirror and cascode lines. IB3 is two q units (1:1 with the right branch), and IB1 is one device of 59 um (20 uA at tt). IB2 is ten f cells, each with its own cascode. Cell 1 is always on and is a 4 by 4 series-parallel array of units 7.9 um by 5 um, one unit of current on sixteen units of area. Cells 2 to 10 are 2 by 2 arrays of units 8.39 um by 5 um on the mirror line in both ranges. Their cascode gates are joined to the cascode line by a transmission gate when RANGE is high and tied to VCC when RANGE is low, so the switch carries no DC current and the mirror line, the loop's dominant pole, sees the same gates in both ranges. The switched cells give 6.2 % more current than cell 1, so the current ratio of the ranges is 10.51. The extra makes up for the parasitic poles, which lower the 20 MHz range more than the 2 MHz range, and brings the ratio of the centre frequencies to 10.
 
 ## Start-up
 
-A stack of four long sg13_hv_pmos (about 0.2 uA) pulls the node start up, helped during a fast ramp by a 0.22 pF cap_cmim from VCC. While start is high, an sg13_hv_nmos on each core (w 4 um, l 1 um) pulls the mirror line down and forces current into both loops. A small pmos copy of each mirror (0.7 uA from the q core, 1.3 uA from the f core) feeds an nmos diode, and the two 4:1 copies of these diodes are in series between start and GND. start therefore falls only once both cores run, and the kicks are then off (start sits at about 10 mV). After start-up the circuit draws about 2.2 uA by its sizes (detectors and stack), which was not measured on its own.
+Each core has a start-up of its own, on the nodes start (q core) and start_f (f core). A stack of four long sg13_hv_pmos (about 50 nA) holds the node up, helped during a fast ramp by a 0.22 pF cap_cmim from VCC. While the node is high, an sg13_hv_nmos (w 4 um, l 1 um) pulls the core's mirror line down and forces current into the loop. A small pmos copy of the mirror (57 nA from the q core, 55 nA from the f core) feeds an nmos diode, whose 8:1 copy pulls the node down once the core mirrors out current, and the kick is then off (the node sits at 6 to 8 mV). A kick that overdrives its core ends at once, because the detector sees the mirror current and not the loop's own nodes. The state at DC does not depend on the caps. After start-up the two start-ups draw about 0.2 uA by their sizes (detectors and stacks), which was not measured on its own.
 
 ## Ports
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | VCC, GND | supply | 3.0 to 3.6 V | |
-| RANGE | input | 0 or VCC | high for the 20 MHz range (IB2 26.5 uA), low for 2 MHz (2.65 uA) |
+| RANGE | input | 0 or VCC | high for the 20 MHz range (IB2 28.75 uA at tt), low for 2 MHz (2.735 uA) |
 | IB1 | current out | 0.6 to 1.5 V | 20 uA general bias, from the q core |
 | IB2 | current out | 0.6 to 1.5 V | I2/8, from the f core |
 | IB3 | current out | 0.6 to 1.5 V | Q-path reference for kq_dac, from the q core |
@@ -32,37 +34,49 @@ The start-up bench reads the cores through two nets: xbias.sense_q (the voltage 
 
 ## Performance
 
-The figures in this section and the next were measured before the 0.3 V collector margin, the stronger kick and the 2.5 % shorter R_F were added, and were not repeated on the block alone since. The sign-off benches startup, bias_step, dac and vce pass with the block as it is now. The figures are from the schematic with the outputs into diode-connected sg13_hv_nmos (w=4u l=1u), with the supply ramped from 0 to 3.0 V, held, then taken to 3.6 V. Supply current includes the three outputs, RANGE high.
+Operating points of the schematic alone, run by hand on 2026-12-25 from a scratch deck outside the repository, with the outputs into diode-connected sg13_hv_nmos (w=4u l=1u), RANGE high unless stated. Supply current includes the three outputs.
 
-| Quantity | tt, 27 C | slow_cold | fast_hot |
+| Quantity | tt, 27 C, 3.3 V | slow_cold | fast_hot |
 |---|---|---|---|
-| IB1 | 20.03 uA | 17.26 uA | 23.35 uA |
-| IB2, RANGE high | 26.506 uA | 18.692 uA | 35.116 uA |
-| IB2, RANGE low | 2.6507 uA | 1.8693 uA | 3.5117 uA |
-| IB3 | 27.176 uA | 23.411 uA | 31.674 uA |
-| IB3 change, 3.0 to 3.6 V | +0.0011 % | +0.0011 % | +0.0013 % |
-| output current change, output 0.6 to 1.5 V | 0.0006 % | 0.0005 % | 0.0013 % |
-| supply current, 3.0 V / 3.6 V | 124.7 / 124.8 uA | 101.9 / 102.0 uA | 151.0 / 151.0 uA |
-| largest npn13G2 VCE, ramp included | 0.68 V | 0.77 V | 0.60 V |
+| IB1 | 20.05 uA | 17.27 uA | 23.34 uA |
+| IB2, RANGE high | 28.752 uA | 20.231 uA | 38.089 uA |
+| IB2, RANGE low | 2.7353 uA | 1.9249 uA | 3.6237 uA |
+| IB2 ratio of the ranges | 10.511 | 10.510 | 10.511 |
+| IB3 | 27.203 uA | 23.427 uA | 31.662 uA |
+| IB3 change, 3.0 to 3.6 V | +0.047 % | +0.055 % | +0.040 % |
+| supply current, 3.0 / 3.6 V | 127.30 / 127.41 uA | 103.82 / 103.92 uA | 154.12 / 154.22 uA |
 
-IB3 R_P over nf VT ln 8 with nf = 1.018 is 0.9924, 1.0018 and 1.0101 at -40, 27 and 85 C (tt). Most of that slope is the model's own temperature coefficient of nf (tnf = 1.5e-4 /K), which the gain stage's gm shares. Against nf(T) the ratio is 1.0024, 1.0018 and 1.0014, so with the trim taken at 27 C the Q core drifts by +0.06 % at -40 C and -0.04 % at 85 C.
+IB3 at -40 and 85 C is 0.9673 and 1.0208 times its value at 27 C (tt, 3.3 V), against 0.9697 and 1.0189 with the cell before, which takes out part of the fall of the held Q with temperature. The same deck with the cell before the cores were redrawn gave at tt and 3.3 V IB1 20.049 uA, IB2 28.781 and 2.7378 uA, IB3 27.198 uA and 127.38 uA of supply. The outputs therefore moved by -0.1 to +0.02 %, and the supply current by -0.02 uA.
 
-A 2 mV offset in series with the gate of the left mirror device (xmp1_q) changes IB3 by -0.61, -0.52 and -0.46 % at -40, 27 and 85 C. After a trim at 27 C that leaves -0.09 % and +0.06 %. The same offset on the nmos clamp (xmn2) changes IB3 by less than 0.001 %. A 2 mV offset in series with the base of the left npn13G2 changes IB3 by +4.7, +3.6 and +3.0 %, so npn13G2 VBE matching is the loop's main offset term.
+## Mismatch
+
+The kit gives every npn13G2 instance a 10 % one-sigma area error whatever its Nx, so each core's ratio is built from many instances: seven against 128, which scatters delta-VBE by 0.1 sqrt(1/7 + 1/128) = 3.9 % of VT, 1.9 % of VT ln 8. The note on bias mismatch gives each group's share of the filter's spread.
 
 ## Stability and start-up
 
-benches/bias_step.sp injects 1 uA into the q core's clamp node and 0.2 uA into the f core's, each with a 50 ns edge, and then drops the supply by 100 mV in 100 ns. Both loops respond without overshoot (under 0.001 % at every corner run) and settle within 2 % of their step in 0.27 to 0.29 us (IB3) and 0.59 to 0.63 us (IB2). The supply step moves IB3 by at most 0.96 % while it lasts and by 0.0002 % after it, and start stays under 25 mV.
+benches/bias_step.sp injects 1 uA into the q core's left collector node (a_q) and 0.2 uA into the f core's, each with a 50 ns edge, and then drops the supply by 100 mV in 100 ns. Figures are from `signoff sim signoff/klobiquad.toml bias_step --corner tt,slow_cold,fast_hot --samples 0` on the schematic, 2026-12-25.
 
-From a 10 us ramp the cores reach half their current at VCC between 1.8 and 2.1 V (q) and 1.4 and 1.7 V (f), and every signal of the start-up bench lies within 1 % of its 100 us value before the ramp ends. From a 1 ms ramp (ss at 85 C and slow_cold) the cores start by 2.1 V on the stack alone.
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| IB3 overshoot | 0.0002 % | 0 | 0.20 % |
+| IB2 overshoot | 3.12 % | 2.65 % | 3.67 % |
+| IB3 settling to 2 % | 0.17 us | 0.15 us | 0.18 us |
+| IB2 settling to 2 % | 2.53 us | 2.40 us | 2.56 us |
+| IB3 change after the supply step | 0.0068 % | 0.0092 % | 0.0050 % |
+| largest start after start-up | 7.0 mV | 6.0 mV | 8.1 mV |
 
-| Run | Corners and crossings | Result |
-|---|---|---|
-| start-up, stand-in top level | tt at -40, 27 and 85 C, slow_cold at 3.0 and 3.6 V, fast_hot, ss with wcs and with bcs passives at 85 C and 3.0 V, ff with wcs passives at -40 C and 3.0 and 3.6 V, ff at 85 C and 3.0 V | settle_us 0 everywhere |
-| start-up, klobiquad (signoff sim) | tt, slow_cold, fast_hot | settle_us 0 |
-| bias_step | tt, slow_cold, fast_hot, ss bcs 85 C 3.0 V, ff wcs -40 C 3.6 V, ff 85 C 3.0 V | figures above |
+The bench reads the q core's start node only. With RANGE low, which the bench does not run, a scratch copy of the deck at tt gave 1.6 % overshoot and 1.2 us settling on IB2. IB2 settles more slowly than IB3 because the f core's mirror line carries the gates of all ten IB2 cells on a reference current of 0.33 uA.
 
-No mismatch run of kq_bias has been made.
+Start-up from supply ramps of 1 us, 10 us and 1 ms is measured by the benches startup_1us, startup and startup_1ms, from the end of the ramp until every signal stays within 1 % of its final value. `signoff sim` of each at tt, slow_cold and fast_hot, 2026-12-25, extracted core:
+
+| Ramp | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 10 us | 0.47 us | 3.54 us | 0.08 us |
+| 1 us | 9.9 us | no value | no value |
+| 1 ms | no value | no value | no value |
+
+Where no value is given, ngspice stopped with "timestep too small" in the core's gain pair (xcore.x262): at 0.66 and 0.58 us on the 1 us ramp, and at 0.46, 0.55 and 0.56 ms (VCC 1.5 to 2.0 V) on the 1 ms ramp. On the 1 us ramp the bias cores run at about four times their currents while VCC rises, and with the cell before the cores were redrawn the same deck settled in 0.32 us at slow_cold and 0.20 us at fast_hot (scratch copies of the runs). The 1 ms stop is the one the design review saw with the cell before, in the same device (note on bias failures).
 
 ## Operating point
 
-The operating point is treated in the note on convergence. As first drawn, an ngspice operating point of kq_bias alone failed to converge at 2 of 32 points (slow_cold at 3.0 V and -40 C, fast_hot models at 3.0 V and -20 C), and the operating point of the whole filter failed at 3.0 V and -40 C (tt and slow_cold), with the project's options reltol=1e-4 and method=gear. With rshunt=1e12 added, all 32 points and the filter's failing points converge, with both cores running. Benches that start from a supply ramp are not affected.
+A plain `op` of the whole filter from zero converges at every point of the 72-point sweep (note on bias convergence), run by `make opsweep`.
