@@ -28,7 +28,7 @@ istep_f 0 xdut.a_f pwl(0 0 45u 0 45.05u 0.2u)
 
 .control
 set num_threads=1
-save v(vcc) i(vm1) i(vm2) i(vm3) v(xdut.start)
+save v(vcc) i(vm1) i(vm2) i(vm3) v(xdut.start) v(xdut.start_f)
 tran 10n 75u
 let ib2 = i(vm2)
 let ib3 = i(vm3)
@@ -62,8 +62,9 @@ meas tran s_low min ib3 from=60u to=75u
 meas tran s_final find ib3 at=75u
 let ib3_supply_peak_pct = 100 * max(s_high - s_before, s_before - s_low) / s_before
 let ib3_supply_pct = abs(100 * (s_final - s_before) / s_before)
-meas tran start_peak max v(xdut.start) from=20u to=75u
-let start_peak_v = start_peak
+meas tran start_q_peak max v(xdut.start) from=20u to=75u
+meas tran start_f_peak max v(xdut.start_f) from=20u to=75u
+let start_peak_v = start_q_peak * (start_q_peak ge start_f_peak) + start_f_peak * (start_q_peak lt start_f_peak)
 
 print ib3_overshoot_pct ib3_settle_us ib2_overshoot_pct ib2_settle_us
 print ib3_supply_peak_pct ib3_supply_pct start_peak_v

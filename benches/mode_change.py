@@ -24,8 +24,9 @@ COLUMNS = {
     "common": "(v(outp) + v(outn)) / 2",
     "diff": "v(outp) - v(outn)",
     "start": "v(xdut.xbias.start)",
+    "start_f": "v(xdut.xbias.start_f)",
 }
-SAVES = ("v(xdut.xbias.sense_q)", "v(xdut.xbias.sense_f)", "v(xdut.xbias.start)")
+SAVES = ("v(xdut.xbias.sense_q)", "v(xdut.xbias.sense_f)", "v(xdut.xbias.start)", "v(xdut.xbias.start_f)")
 
 
 def state_after(range_name):

@@ -219,8 +219,8 @@ def write_block_deck(run, range_name, held):
         "",
         *fb.pin_sources(),
         "",
-        # Newton finds no operating point of kq_bias from zero when cold, so the bias outputs are
-        # held at the whole filter's own voltages, which give every mirror its current there
+        # bias outputs held at the whole filter's own voltages, which give every mirror its
+        # current there without kq_bias in the deck
         *(f"vh{net} {net} 0 dc {held[net]:.9g}" for net in BIAS_NETS),
         "xdac vcc 0 ib3 itail qtrim0 qtrim1 qtrim2 qtrim3 qtrim4 qtrim5 kq_dac",
         f"xopen vcc 0 inp inn outp outn ib1 ib2 itail {' '.join(OPEN_PORTS).lower()} {OPEN_CELL}",

@@ -365,42 +365,42 @@ xmp5_1_41_f x5_1_41 pg_f VCC VCC sg13_hv_pmos w=7.9u l=5u as=2.686p ad=2.686p ps
 xmp5_1_42_f x5_1_42 pg_f x5_1_41 VCC sg13_hv_pmos w=7.9u l=5u as=2.686p ad=2.686p ps=16.48u pd=16.48u
 xmp5_1_43_f x5_1_43 pg_f x5_1_42 VCC sg13_hv_pmos w=7.9u l=5u as=2.686p ad=2.686p ps=16.48u pd=16.48u
 xmp5_1_44_f x5_1 pg_f x5_1_43 VCC sg13_hv_pmos w=7.9u l=5u as=2.686p ad=2.686p ps=16.48u pd=16.48u
-xmp5_2_11_f x5_2_11 pg_f VCC VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u ; switched cells 2 by 2 arrays of units 6.2 % wider than those of cell 1, so the f0 ratio of the ranges on the extracted core is 10 against the parasitic poles
-xmp5_2_12_f x5_2 pg_f x5_2_11 VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_2_21_f x5_2_21 pg_f VCC VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_2_22_f x5_2 pg_f x5_2_21 VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_3_11_f x5_3_11 pg_f VCC VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_3_12_f x5_3 pg_f x5_3_11 VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_3_21_f x5_3_21 pg_f VCC VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_3_22_f x5_3 pg_f x5_3_21 VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_4_11_f x5_4_11 pg_f VCC VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_4_12_f x5_4 pg_f x5_4_11 VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_4_21_f x5_4_21 pg_f VCC VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_4_22_f x5_4 pg_f x5_4_21 VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_5_11_f x5_5_11 pg_f VCC VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_5_12_f x5_5 pg_f x5_5_11 VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_5_21_f x5_5_21 pg_f VCC VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_5_22_f x5_5 pg_f x5_5_21 VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_6_11_f x5_6_11 pg_f VCC VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_6_12_f x5_6 pg_f x5_6_11 VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_6_21_f x5_6_21 pg_f VCC VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_6_22_f x5_6 pg_f x5_6_21 VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_7_11_f x5_7_11 pg_f VCC VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_7_12_f x5_7 pg_f x5_7_11 VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_7_21_f x5_7_21 pg_f VCC VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_7_22_f x5_7 pg_f x5_7_21 VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_8_11_f x5_8_11 pg_f VCC VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_8_12_f x5_8 pg_f x5_8_11 VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_8_21_f x5_8_21 pg_f VCC VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_8_22_f x5_8 pg_f x5_8_21 VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_9_11_f x5_9_11 pg_f VCC VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_9_12_f x5_9 pg_f x5_9_11 VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_9_21_f x5_9_21 pg_f VCC VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_9_22_f x5_9 pg_f x5_9_21 VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_10_11_f x5_10_11 pg_f VCC VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_10_12_f x5_10 pg_f x5_10_11 VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_10_21_f x5_10_21 pg_f VCC VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
-xmp5_10_22_f x5_10 pg_f x5_10_21 VCC sg13_hv_pmos w=8.39u l=5u as=2.853p ad=2.853p ps=17.46u pd=17.46u
+xmp5_2_11_f x5_2_11 pg_f VCC VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u ; switched cells 2 by 2 arrays of units 6.8 % wider than those of cell 1, so the f0 ratio of the ranges on the extracted core is 10 against the parasitic poles
+xmp5_2_12_f x5_2 pg_f x5_2_11 VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_2_21_f x5_2_21 pg_f VCC VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_2_22_f x5_2 pg_f x5_2_21 VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_3_11_f x5_3_11 pg_f VCC VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_3_12_f x5_3 pg_f x5_3_11 VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_3_21_f x5_3_21 pg_f VCC VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_3_22_f x5_3 pg_f x5_3_21 VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_4_11_f x5_4_11 pg_f VCC VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_4_12_f x5_4 pg_f x5_4_11 VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_4_21_f x5_4_21 pg_f VCC VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_4_22_f x5_4 pg_f x5_4_21 VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_5_11_f x5_5_11 pg_f VCC VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_5_12_f x5_5 pg_f x5_5_11 VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_5_21_f x5_5_21 pg_f VCC VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_5_22_f x5_5 pg_f x5_5_21 VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_6_11_f x5_6_11 pg_f VCC VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_6_12_f x5_6 pg_f x5_6_11 VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_6_21_f x5_6_21 pg_f VCC VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_6_22_f x5_6 pg_f x5_6_21 VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_7_11_f x5_7_11 pg_f VCC VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_7_12_f x5_7 pg_f x5_7_11 VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_7_21_f x5_7_21 pg_f VCC VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_7_22_f x5_7 pg_f x5_7_21 VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_8_11_f x5_8_11 pg_f VCC VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_8_12_f x5_8 pg_f x5_8_11 VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_8_21_f x5_8_21 pg_f VCC VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_8_22_f x5_8 pg_f x5_8_21 VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_9_11_f x5_9_11 pg_f VCC VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_9_12_f x5_9 pg_f x5_9_11 VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_9_21_f x5_9_21 pg_f VCC VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_9_22_f x5_9 pg_f x5_9_21 VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_10_11_f x5_10_11 pg_f VCC VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_10_12_f x5_10 pg_f x5_10_11 VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_10_21_f x5_10_21 pg_f VCC VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
+xmp5_10_22_f x5_10 pg_f x5_10_21 VCC sg13_hv_pmos w=8.44u l=5u as=2.87p ad=2.87p ps=17.56u pd=17.56u
 xmp5c_1_f IB2 pc_f x5_1 VCC sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as xmp1c_f, one cascode per cell
 xmp5c_2_f IB2 pc_sw x5_2 VCC sg13_hv_pmos w=8.46u l=2u as=2.876p ad=2.876p ps=17.6u pd=17.6u
 xmp5c_3_f IB2 pc_sw x5_3 VCC sg13_hv_pmos w=8.46u l=2u as=2.876p ad=2.876p ps=17.6u pd=17.6u

@@ -9,7 +9,7 @@ from measure.envelope import envelope_ratio
 from measure.waves import last_exit, read_run
 
 DIRECTIONS = ("up", "down")
-COLUMNS = ("sense_q", "sense_f", "common", "diff", "start")
+COLUMNS = ("sense_q", "sense_f", "common", "diff", "start", "start_f")
 INFO_KEYS = ("f0_hz", "switch_s", "step_s")
 SETTLE_BAND = 0.01
 HAND_BAND = 0.20
@@ -50,7 +50,8 @@ def evaluate(waves, info, corner):
 
     figures["settle_us"] = max(settle.values()) * 1e6
     figures["slowest"] = max(settle, key=settle.get)
-    figures["start_peak_v"] = float(np.max(waves["start"][time >= switch]))
+    # each core has its own start-up, so the higher of the two kick gates counts
+    figures["start_peak_v"] = float(max(np.max(waves[name][time >= switch]) for name in ("start", "start_f")))
     figures["envelope_ratio"] = envelope_ratio(time, waves["diff"], step, info["f0_hz"])
     return figures
 

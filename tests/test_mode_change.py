@@ -12,7 +12,7 @@ STEP = 27e-6
 F0 = {"up": 20e6, "down": 2e6}
 
 
-def record(direction, shapes=None, ring=9.5, start_peak=0.02, stop_extra=12e-6, seed=2):
+def record(direction, shapes=None, ring=9.5, start_peak=0.02, stop_extra=12e-6, seed=2, start_f_peak=0.015):
     """Signals at their hand values, each times a shape of time; after the step the
     differential output rings at f0 with envelope time constant ring/(pi f0)."""
     rng = np.random.default_rng(seed)
@@ -32,7 +32,8 @@ def record(direction, shapes=None, ring=9.5, start_peak=0.02, stop_extra=12e-6, 
     f0 = F0[direction]
     diff = 1e-3 + 5e-3 * np.exp(-after * math.pi * f0 / ring) * np.sin(2 * np.pi * f0 * after)
     start = np.where((time > SWITCH) & (time < SWITCH + 1e-6), start_peak, 0.01)
-    return np.column_stack([time, sense_q, sense_f, common, diff, start])
+    start_f = np.where((time > SWITCH) & (time < SWITCH + 2e-6), start_f_peak, 0.01)
+    return np.column_stack([time, sense_q, sense_f, common, diff, start, start_f])
 
 
 def settling(tau, start=0.5):
@@ -45,7 +46,7 @@ def settling(tau, start=0.5):
 def write(folder, records, info=None):
     for direction, data in records.items():
         with open(folder / f"mode_change_{direction}.dat", "w") as handle:
-            handle.write(" time sense_q sense_f common diff start\n")
+            handle.write(" time sense_q sense_f common diff start start_f\n")
             np.savetxt(handle, data, fmt="%.10e")
         text = info if info is not None else f"f0_hz {F0[direction]:g}\nswitch_s {SWITCH:g}\nstep_s {STEP:g}\n"
         (folder / f"mode_change_{direction}.info").write_text(text)
@@ -153,3 +154,12 @@ def test_missing_corner_fails(tmp_path, capsys):
     code, _, error = run(environ, capsys)
     assert code == 1
     assert "SIGNOFF_TEMP" in error
+
+
+def test_higher_of_the_two_kick_gates_is_reported(tmp_path, capsys):
+    environ = write(tmp_path, {"up": record("up", start_peak=0.4, start_f_peak=1.1),
+                               "down": record("down", start_peak=1.1, start_f_peak=0.4)})
+    code, figures, _ = run(environ, capsys)
+    assert code == 0
+    assert figures["start_peak_v_up"] == pytest.approx(1.1)
+    assert figures["start_peak_v_down"] == pytest.approx(1.1)

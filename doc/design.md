@@ -22,11 +22,11 @@ The optable bench writes every core device's margin to saturation at the end of 
 
 ## Bias and trim
 
-kq_bias holds two ΔVBE cores with N = 8 in current density. The Q path's resistor is rsil (26 units of w = 1 um, l = 10 um), and gives IB3 = nf VT ln 8/R_P and IB1. The centre-frequency path uses rppd, whose temperature coefficient is about 170 ppm/K, so that gm = ln 8/(4 R_F) and f0 follows rppd and cmim alone. IB2 is made of ten cells, nine of which RANGE switches. The switched cells are 5.75 % wider than the fixed one, which brings the ratio of the centre frequencies to 10 against the parasitic poles. The cores share one start-up circuit. kq_dac sinks the gain stage tail 2 I3 = (220/21) I_ref (1 + code/220) from unit sg13_hv_nmos fingers, with current steering and a cascode on every bit.
+kq_bias holds two ΔVBE cores with N = 8 in current density. The Q path's resistor is rsil (26 units of w = 1 um, l = 10 um), and gives IB3 = nf VT ln 8/R_P and IB1. The centre-frequency path uses rppd, whose temperature coefficient is about 170 ppm/K, so that gm = ln 8/(4 R_F) and f0 follows rppd and cmim alone. IB2 is made of ten cells, nine of which RANGE switches by their cascode gates. The fixed cell is a 4 by 4 array of units 7.9 um by 5 um and the switched cells are 2 by 2 arrays of units 8.44 um by 5 um, so that the ratio of the centre frequencies is 10 against the parasitic poles and a cell's mismatch moves it by less than 0.1 % rms. Each core builds its ratio from seven npn13G2 against 128, so that its current scatters by 1.9 % under mismatch, and has a start-up of its own. Newton finds the operating point of the whole filter from zero at every corner, temperature, supply, code and range of the sweep that make opsweep runs. kq_dac sinks the gain stage tail 2 I3 = (220/21) I_ref (1 + code/220) from unit sg13_hv_nmos fingers, with current steering and a cascode on every bit.
 
 ## Model
 
-model/ holds the filter as the loop's equations, with every term taken from block runs at the run's own corner by the model bench (benches/model.py). The bench trims the whole filter, holds the code and writes every node of its operating point and the whole filter's output noise. It then runs kq_core_open, the schematic of kq_core copied line for line with the biquad's inputs moved from the adder's outputs onto held nets. The block runs use the schematic because the extracted core is flat, so its biquad cannot be parted from the adder. The wire capacitance that the run's netlist puts on node 1 and node 2 is added to the node capacitances instead, and every whole-filter run (trim, AC, operating point and noise) is on the run's own netlist, which in the sign-off holds the extracted core. The inputs and the biquad's inputs are held at their operating point on each side, and so are the bias outputs IB1, IB2 and IB3, which gives every tail mirror and the DAC the current that kq_bias gives them in the filter. kq_bias itself is left out of this deck, because Newton finds no operating point of it from zero at -40 C. Node 1 and node 2 are each driven by one floating source, so that their common mode is left to the circuit as it is in the filter. Each DC sweep runs from the operating point outward in two halves.
+model/ holds the filter as the loop's equations, with every term taken from block runs at the run's own corner by the model bench (benches/model.py). The bench trims the whole filter, holds the code and writes every node of its operating point and the whole filter's output noise. It then runs kq_core_open, the schematic of kq_core copied line for line with the biquad's inputs moved from the adder's outputs onto held nets. The block runs use the schematic because the extracted core is flat, so its biquad cannot be parted from the adder. The wire capacitance that the run's netlist puts on node 1 and node 2 is added to the node capacitances instead, and every whole-filter run (trim, AC, operating point and noise) is on the run's own netlist, which in the sign-off holds the extracted core. The inputs and the biquad's inputs are held at their operating point on each side, and so are the bias outputs IB1, IB2 and IB3, which gives every tail mirror and the DAC the current that kq_bias gives them in the filter. kq_bias itself is left out of this deck. It was left out because Newton found no operating point of the earlier kq_bias from zero at -40 C, and holding its outputs keeps every current at the filter's own. Node 1 and node 2 are each driven by one floating source, so that their common mode is left to the circuit as it is in the filter. Each DC sweep runs from the operating point outward in two halves.
 
 | Term | Meaning | Source |
 |---|---|---|

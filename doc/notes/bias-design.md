@@ -14,7 +14,7 @@ Every node has a diode or a resistor to conduct through in every state: the mirr
 
 An sg13_hv_pmos mirror of two units against one forces the 2:1 branch currents, with long devices (L 5 um) at gm/ID 5.5, so a mirror offset enters I divided by ln 8 and multiplied by that low gm/ID. Every mirror device is cascoded. The cascode line hangs 0.45 V under the mirror line on an rppd resistor in the reference branch (xrb_q, 265 kohm at 1.7 uA, and xrb_f, 1.36 Mohm at 0.33 uA), bypassed by a cmim (2 pF and 0.7 pF) so that it adds no second slow pole to the loop.
 
-Every output is a cascoded sg13_hv_pmos pair on the core's own mirror and cascode lines. IB3 is two q units (1:1 with the right branch), and IB1 is one device of 59 um (20 uA at tt). IB2 is ten f cells, each with its own cascode. Cell 1 is always on and is a 4 by 4 series-parallel array of units 7.9 um by 5 um, one unit of current on sixteen units of area. Cells 2 to 10 are 2 by 2 arrays of units 8.39 um by 5 um on the mirror line in both ranges. Their cascode gates are joined to the cascode line by a transmission gate when RANGE is high and tied to VCC when RANGE is low, so the switch carries no DC current and the mirror line, the loop's dominant pole, sees the same gates in both ranges. The switched cells give 6.2 % more current than cell 1, so the current ratio of the ranges is 10.51. The extra makes up for the parasitic poles, which lower the 20 MHz range more than the 2 MHz range, and brings the ratio of the centre frequencies to 10.
+Every output is a cascoded sg13_hv_pmos pair on the core's own mirror and cascode lines. IB3 is two q units (1:1 with the right branch), and IB1 is one device of 59 um (20 uA at tt). IB2 is ten f cells, each with its own cascode. Cell 1 is always on and is a 4 by 4 series-parallel array of units 7.9 um by 5 um, one unit of current on sixteen units of area. Cells 2 to 10 are 2 by 2 arrays of units 8.44 um by 5 um on the mirror line in both ranges. Their cascode gates are joined to the cascode line by a transmission gate when RANGE is high and tied to VCC when RANGE is low, so the switch carries no DC current and the mirror line, the loop's dominant pole, sees the same gates in both ranges. The switched cells give 6.2 % more current than cell 1, so the current ratio of the ranges is 10.51. The extra makes up for the parasitic poles, which lower the 20 MHz range more than the 2 MHz range, and brings the ratio of the centre frequencies to 10.
 
 ## Start-up
 
