@@ -216,10 +216,10 @@ specification's.
      - minor
      - The cascode base is 30 mV under VCC and the node-2 loads are wider.
        The gain pair still keeps only 0.27 to 0.30 V of the 0.35 V budget on
-       the 2 MHz range (optable, schematic, commit ea59516 as committed in
-       4ae4fda), listed in signoff/pending.
-     - The optable bench, whose tables at slow_cold and fast_hot are in the
-       note on operating points.
+       the 2 MHz range (optable, schematic, cells of commit 4ae4fda), listed
+       in signoff/pending.
+     - The optable bench, whose least margins of each device group at
+       slow_cold and fast_hot are in the note on operating points.
    * - R20
      - Doublets in g1 and g3 alone lift 1 % THD only to about 31 mV.
      - serious
@@ -287,3 +287,94 @@ specification's.
      - minor
      - Long sweeps stay make targets (dr, crossings).
      - The CI time recorded in the README.
+
+Review of the second and third landings
+---------------------------------------
+
+The second and third landings were reviewed against the runs of their
+clean-clone CI and the notes (R30 to R37). Each finding below names the fix
+taken and the row, test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R30
+     - Q under mismatch misses the locked rows, because single npn13G2
+       instances (the area-1 device of each g1 doublet half and the q core's
+       diode) set the loop gain and the kit gives every instance a 10 % area
+       error whatever its Nx. 1/Q scattered by 0.070 rms at a held code.
+     - serious
+     - Each doublet half is eleven Nx = 1 area-1 units against twenty-two
+       Nx = 2 area-4 units, and each bias core seven npn13G2 against 128.
+       The trim DAC steps by 1/220 of I3_0, so the corners trim at codes 28
+       to 39. make mismatch gave 0.0365 (tt) and 0.0345 (slow_cold) rms in
+       1/Q at code 32 on the 2 MHz range.
+     - q_trim_2m_mc, q_trim_20m_mc and the project's own q_held_2m_mc and
+       q_held_20m_mc; make mismatch (note on the spread under mismatch, run
+       stopped before the 20 MHz range and most of fast_hot).
+   * - R31
+     - f0 under mismatch scattered by 6.1 % rms, with 3.2 % of margin at
+       the slow corner.
+     - serious
+     - The f core and g3 split as in R30. f0 now scatters by 2.3 to 2.4 %
+       rms, short of the 2 % aimed at, and a slow part at -40 C can fall
+       under 1.5 MHz (1.488 MHz in one of 20 samples at slow_cold).
+     - The project's own f0_2m_mc and f0_20m_mc at tt; make mismatch.
+   * - R32
+     - The bias had no Newton solution from zero at -40 C and 3.0 V, and
+       none at most points once its diodes were split.
+     - serious
+     - Both delta-VBE cores redrawn without the collector clamp, every node
+       on a diode or resistor, a start-up for each core. make opsweep
+       converges at all 72 points. Start-up from 1 us and 1 ms ramps is
+       still missed.
+     - The project's own op_from_zero, startup_1us and startup_1ms (the
+       last two in signoff/pending).
+   * - R33
+     - The held Q at slow_cold on the 2 MHz range reached 12.65, and Q0
+       fell with temperature unexplained.
+     - minor
+     - Traced to the gain pair's base loading of node 1, whose beta falls
+       from about 780 to 300 over -40 to 85 C with hbt_wcs. Not cancelled.
+       The held Q lies within 8.54 to 11.77 at the three corners with the
+       new bias.
+     - q_held_2m and q_held_20m; held_q_slope in signoff/pending; note on
+       held Q over temperature.
+   * - R34
+     - The core's ratios were not drawn common-centroid.
+     - minor
+     - Every doublet half, g2, the diodes, the gain quad and every I2 sink
+       share a centroid with their reference; the layout script prints the
+       table.
+     - The centroid table in the note on the core floor plan; kq_core's
+       DRC, LVS and extraction.
+   * - R35
+     - The range ratio had 0.27 % of margin and no mismatch row.
+     - minor
+     - IB2 cells drawn as arrays (0.089 % rms from the cells) and the
+       switched cells recentred, 9.925 to 10.078 over the corners. Under
+       mismatch the ratio still spreads from 9.875 to 10.147 in five
+       samples, from a source not yet traced.
+     - range_ratio and the project's own range_ratio_mc (in
+       signoff/pending).
+   * - R36
+     - No bench measured the output common mode.
+     - minor
+     - The func bench prints it, 0.776 to 0.887 V under VCC over the
+       corners.
+     - The project's own out_cm_2m and out_cm_20m.
+   * - R37
+     - Notes pointed at the plan, the operating-point note cited a missing
+       commit, constants and SPICE readers were repeated, and benches
+       depended on the working directory.
+     - minor
+     - Constants in measure/ranges.py, one reader in measure/netlist.py
+       that stops on a repeated subcircuit, paths from the repository root,
+       one line a device group in the operating-point note.
+     - The tests of the reader and of the benches run from another folder.

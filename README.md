@@ -85,7 +85,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
     make demo     # the trimmed filter at tt on both ranges: f0, Q and selectivity
     bash .ci/run  # installs the packages it uses, then runs the tests: make check
 
-`make check` is the test command. It builds the sizing tables, draws the core (`make layout`), runs the pytest tests, runs the project's own LU.b and wide-metal spacing script on the core (`make rules`), extracts the core (`make extract`), runs `signoff run` whole on each configuration in signoff/ (klobiquad.toml for every row of the specification, kq_core.toml for DRC, LVS and extraction of the drawn core) and prints signoff/pending. Other targets are `make tables`, `make test`, `make model` (the model's figures at tt: dynamic range, Q against the transistors, 1 % THD level, noise and the loop's terms), `make dr` (the model against transient THD sweeps and .noise runs of the whole filter at tt, slow_cold and fast_hot), `make crossings` (each block's shortest bench at the five crossings of process, passives, temperature and supply) and `make plots` (the datasheet's figures from the run folder of a whole sign-off run).
+`make check` is the test command. It builds the sizing tables, draws the core (`make layout`), runs the pytest tests, runs the project's own LU.b and wide-metal spacing script on the core (`make rules`), extracts the core (`make extract`), runs `signoff run` whole on each configuration in signoff/ (klobiquad.toml for every row of the specification, kq_core.toml for DRC, LVS and extraction of the drawn core) and prints signoff/pending. Other targets are `make tables`, `make test`, `make model` (the model's figures at tt: dynamic range, Q against the transistors, 1 % THD level, noise and the loop's terms), `make dr` (the model against transient THD sweeps and .noise runs of the whole filter at tt, slow_cold and fast_hot), `make crossings` (each block's shortest bench at the five crossings of process, passives, temperature and supply), `make mismatch` (the AC benches of both ranges with 20 mismatch samples at tt, slow_cold and fast_hot, summarised in build/mismatch/summary.md), `make opsweep` (a plain operating point of the whole filter from zero at 72 points of corner, temperature, supply, code and range) and `make plots` (the datasheet's figures from the run folder of a whole sign-off run).
 
 ## Tools
 

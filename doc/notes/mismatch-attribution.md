@@ -32,7 +32,9 @@ With Q0 = 0.70 and Q = 10 a relative error of the loop gain moves 1/Q by 1.33 ti
 1. g1's area-1 device drawn as five Nx=2 instances (the same emitter area): the g1 share fell from 0.055 to 0.039 (20 converged seeds), as the count of instances predicts. The operating point converged as before. Not taken yet, since alone it leaves the total near 0.06, and it changes the drawn core.
 2. The q core's xq1_q drawn as ten Nx=1 instances (with the f core's diode as two Nx=1 and g1 as in attempt 1): the q core share fell from 0.057 to 0.028 (13 of 24 seeds converged). Drawn as five Nx=2 instances alone, Newton found no operating point of the filter at 18 of 24 points at tt (-40, 27 and 85 C, 3.0 and 3.6 V, codes 0 and 63, both ranges), even at 27 C; kq_bias alone converged everywhere only with `noopiter`, and the filter with `noopiter` still failed at 29 of 72 points at tt, ss and ff. Not taken.
 
-## Open
+3. Third attempt, taken: both delta-VBE cores of kq_bias restructured so that Newton finds their operating point from zero (note on bias convergence) and built from seven npn13G2 against 128 (note on bias design), and each doublet half of g1 and g3 built from eleven Nx=1 area-1 units against twenty-two Nx=2 area-4 units (note on the doublet splits). The shares measured with the method above, code 32: q core 0.022 in 1/Q, f core 1.69 % in f0, the rest of the bias 0.0036 and 0.65 % (note on bias mismatch); g1 0.022 in 1/Q and g3 0.81 % in f0 with ten area-1 units, 48 seeds (note on the doublet splits). On the whole filter, `make mismatch` gave an rms change of 1/Q at code 32 of 0.0365 at tt and 0.0345 at slow_cold on the 2 MHz range, and every sample that finished trimmed to 9.26 to 9.72 (note on the spread under mismatch).
+
+## Before the third attempt
 
 Both changes together would bring the rms near 0.04, about three sigma inside the trim. What is missing is an operating point for a q core with several diode instances; the other ways of cutting the q core's spread (equal areas with an 8:1 current ratio, or a longer R_P at a lower current) cost supply current or many resistor units. A larger Q0 would lower every sensitivity by the factor (1/Q0 - 1/Q) but changes the plan's loop.
 
