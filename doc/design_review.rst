@@ -332,10 +332,11 @@ taken and the row, test or run that covers it.
      - serious
      - Both delta-VBE cores redrawn without the collector clamp, every node
        on a diode or resistor, a start-up for each core. make opsweep
-       converges at all 72 points. Start-up from 1 us and 1 ms ramps is
-       still missed.
-     - The project's own op_from_zero, startup_1us and startup_1ms (the
-       last two in signoff/pending).
+       converged at all 72 points before the last core changes, and at 71
+       in the CI run of 8a956df (tt, -40 C, 3.0 V, code 63, 20 MHz range
+       failed). Start-up from 1 us and 1 ms ramps is still missed.
+     - The project's own op_from_zero, startup_1us and startup_1ms, all
+       three in signoff/pending.
    * - R33
      - The held Q at slow_cold on the 2 MHz range reached 12.65, and Q0
        fell with temperature unexplained.

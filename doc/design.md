@@ -22,7 +22,7 @@ The optable bench writes every core device's margin to saturation at the end of 
 
 ## Bias and trim
 
-kq_bias holds two ΔVBE cores with N = 8 in current density. The Q path's resistor is rsil (26 units of w = 1 um, l = 10 um), and gives IB3 = nf VT ln 8/R_P and IB1. The centre-frequency path uses rppd, whose temperature coefficient is about 170 ppm/K, so that gm = ln 8/(4 R_F) and f0 follows rppd and cmim alone. IB2 is made of ten cells, nine of which RANGE switches by their cascode gates. The fixed cell is a 4 by 4 array of units 7.9 um by 5 um and the switched cells are 2 by 2 arrays of units 8.44 um by 5 um, so that the ratio of the centre frequencies is 10 against the parasitic poles and a cell's mismatch moves it by less than 0.1 % rms. Each core builds its ratio from seven npn13G2 against 128, so that its current scatters by 1.9 % under mismatch, and has a start-up of its own. Newton finds the operating point of the whole filter from zero at every corner, temperature, supply, code and range of the sweep that make opsweep runs. kq_dac sinks the gain stage tail 2 I3 = (220/21) I_ref (1 + code/220) from unit sg13_hv_nmos fingers, with current steering and a cascode on every bit.
+kq_bias holds two ΔVBE cores with N = 8 in current density. The Q path's resistor is rsil (26 units of w = 1 um, l = 10 um), and gives IB3 = nf VT ln 8/R_P and IB1. The centre-frequency path uses rppd, whose temperature coefficient is about 170 ppm/K, so that gm = ln 8/(4 R_F) and f0 follows rppd and cmim alone. IB2 is made of ten cells, nine of which RANGE switches by their cascode gates. The fixed cell is a 4 by 4 array of units 7.9 um by 5 um and the switched cells are 2 by 2 arrays of units 8.44 um by 5 um, so that the ratio of the centre frequencies is 10 against the parasitic poles and a cell's mismatch moves it by less than 0.1 % rms. Each core builds its ratio from seven npn13G2 against 128, so that its current scatters by 1.9 % under mismatch, and has a start-up of its own. Newton finds the operating point of the whole filter from zero at 71 of the 72 points of corner, temperature, supply, code and range that make opsweep runs (note on bias convergence). kq_dac sinks the gain stage tail 2 I3 = (220/21) I_ref (1 + code/220) from unit sg13_hv_nmos fingers, with current steering and a cascode on every bit.
 
 ## Model
 

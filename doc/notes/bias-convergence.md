@@ -6,6 +6,8 @@ Each delta-VBE core of kq_bias was redrawn so that no node is left without a dio
 
 Run on 2026-12-25 on this machine (ngspice 45, three of its eight cores), extracted core of the working tree on commit 1d8783f with this change to kq_bias, schematic bias and DAC: all 72 points converged by dynamic gmin stepping, `op_failures = 0` at each corner, and `make opsweep` took 2 min 21 s with the three corners side by side (after its rebuild of the layout and extraction). The restructured cores also converged at all 72 points with one npn13G2 against sixteen in each core, before the diodes were split, and with the split (seven against 128) before the IB2 cells were drawn as arrays.
 
+In the clean-clone CI run of commit 8a956df (doublet halves of eleven and twenty-two units, switched IB2 cells at 8.44 um, DAC at 1/220 a step), the same sweep failed at one point of 72: tt, -40 C, 3.0 V, code 63, 20 MHz range (`op_failures = 1` at tt, 0 at slow_cold and fast_hot). It was not traced, and the row op_from_zero stands in signoff/pending. Under mismatch, Newton also failed at the trim point of some AC bench samples (note on the spread under mismatch), which the sweep, run without mismatch, does not see.
+
 ## Before the restructured cores
 
 The operating point of klobiquad failed at scattered points of the 36-point sweep (-40, 27 and 85 C, 3.0, 3.3 and 3.6 V, trim code 0 and 63, RANGE low and high) when kq_bias is in place. Every run uses ngspice's default sequence (first Newton iteration, dynamic and true gmin stepping, source stepping, transient operating point) with reltol=1e-4 and method=gear. A failed run ends with NaN at every node.
