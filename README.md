@@ -16,7 +16,7 @@ The circuit is described in doc/design.md and its datasheet is doc/datasheet.md.
 
 ## Results
 
-The figures below come from `signoff run signoff/klobiquad.toml`, run by .ci/run in a clean clone of commit 8a956df with an empty HOME on 2026-12-25. The spec check took 3466 s on 8 cores, because the split bias (seven against 128 npn13G2 a core) makes every run of the whole filter several times slower, and some mismatch samples fall back to the slower starts of the benches. The run ended in SIGNOFF FAIL: the project's own row op_from_zero missed one point (tt, -40 C, 3.0 V, code 63, 20 MHz range), which was not on the pending list, and it has been put there since. The other misses (the start-up rows from 1 us and 1 ms ramps and the range ratio under mismatch) stand in signoff/pending. The filter core kq_core is simulated from its extraction (Magic, capacitance only, selft=0 put back on every npn13G2) in every row, and the bias and the trim DAC stay schematic, which is why signoff writes "on the schematic". The model rows come from the model bench, whose block data are taken at each corner. Each row gives the worst value over the corners tt, slow_cold and fast_hot, their supply and temperature points and the mismatch samples. The four mismatch rows of Q are met: Q at the trim point lies within 9.34 to 9.66 (2 MHz) and 9.37 to 9.53 (20 MHz) over the five samples, and with the code held within 8.62 to 10.78 and 8.87 to 9.87. The 48 dB stretch rows of dynamic range are printed and missed.
+The figures below come from `signoff run signoff/klobiquad.toml`, run by .ci/run in a clean clone of commit 8a956df with an empty HOME on 2026-12-25. The spec check took 3466 s on 8 cores, because the split bias (seven against 128 npn13G2 a core) makes every run of the whole filter several times slower, and some mismatch samples fall back to the slower starts of the benches. The run ended in SIGNOFF FAIL: the project's own row op_from_zero missed one point (tt, -40 C, 3.0 V, code 63, 20 MHz range), which was not on the pending list, and it has been put there since. The other misses (the start-up rows from 1 us and 1 ms ramps and the range ratio under mismatch) stand in signoff/pending. The filter core kq_core is simulated from its extraction (Magic, capacitance only, selft=0 put back on every npn13G2) in every row, and the bias and the trim DAC stay schematic, which is why signoff writes "on the schematic". The model rows come from the model bench, whose block data are taken at each corner. Each row gives the worst value over the corners tt, slow_cold and fast_hot, their supply and temperature points and the mismatch samples. The four mismatch rows of Q are met: Q at the trim point lies within 9.34 to 9.66 (2 MHz) and 9.37 to 9.53 (20 MHz) over the five samples, and with the code held within 8.62 to 10.78 and 8.87 to 9.87. The 48 dB stretch rows of dynamic range are printed and missed. Both planted faults, a DAC weight at half size and the two capacitor arrays' nets swapped, are caught (fault check 305 s). Because the klobiquad sign-off failed, make check stopped before signoff/kq_core.toml in that run; kq_core's DRC, LVS and extraction passed (SIGNOFF PASS, 159,590 um²) when run alone on the same layout. The whole of .ci/run took 63 min 45 s, over the 30 minutes aimed at.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
