@@ -1,10 +1,11 @@
 klobiquad Q trim DAC, all 64 codes in one transient staircase
 
-.include cells/klobiquad.spice
+* benches/dac.py puts the corner's header and the cells before this and sets tail_v to
+* the gain stage tail voltage of a whole filter at code 0 on the 20 MHz range.
+.param tail_v=0
 
-* The run starts from a 4 us supply ramp, since Newton finds no operating point of the whole
-* filter at -40 C and 3.0 V, while the ramp starts from the trivial one at 0 V. A 2 us ramp
-* lost the timestep at ff, -40 C and 3.6 V with best-case passives.
+* The run starts from a 4 us supply ramp, as the bias does in use. A 2 us ramp lost the
+* timestep at ff, -40 C and 3.6 V with best-case passives.
 vcc VCC 0 pwl(0 0 4u {vdd})
 xbias VCC 0 RANGE IB1 IB2 IB3 kq_bias
 xdac VCC 0 IB3 ITAIL QTRIM0 QTRIM1 QTRIM2 QTRIM3 QTRIM4 QTRIM5 kq_dac
@@ -13,21 +14,11 @@ xdac VCC 0 IB3 ITAIL QTRIM0 QTRIM1 QTRIM2 QTRIM3 QTRIM4 QTRIM5 kq_dac
 xmb1 IB1 IB1 0 0 sg13_hv_nmos w=10u l=2u ng=2 ad=4p as=4p pd=22u ps=22u
 xmb2 IB2 IB2 0 0 sg13_hv_nmos w=24u l=4u ng=2 ad=9.6p as=9.6p pd=50u ps=50u
 
-* The gain stage tail is held at the voltage of a whole filter running beside the DAC, so it
-* follows the corner and the sample. The filter runs at code 0, whose loop gain is the lowest,
-* because at code 32 mismatch sample 7 at tt oscillates and rippled the tail by 4 mV. Across the
-* codes the real tail rises by up to VT ln 1.25 (6 mV at 27 C) over this.
-etail TAILSRC 0 xref.itail 0 1
+* The gain stage tail is held at the voltage that a whole filter of the same corner and sample
+* gives it at code 0, the lowest loop gain. Across the codes the real tail rises by up to
+* VT ln 1.25 (6 mV at 27 C) over this.
+vtail TAILSRC 0 dc {tail_v}
 vsense TAILSRC ITAIL 0
-
-xref VCC 0 REFINP REFINN REFOUTP REFOUTN VCC 0 0 0 0 0 0 klobiquad
-brefcm REFCM 0 v = max(v(VCC) - 0.95, 0)
-rrefp REFCM REFINP 1k
-rrefn REFCM REFINN 1k
-rrefloadp REFOUTP REFOCM 10k
-rrefloadn REFOCM REFOUTN 10k
-crefp REFOUTP 0 1p
-crefn REFOUTN 0 1p
 
 * 20 MHz range
 brange RANGESRC 0 v = v(VCC)
@@ -52,7 +43,6 @@ rq5 QSRC5 QTRIM5 1k
 set num_threads=1
 save i(vsense) v(TAILSRC)
 tran 20n 136u
-meas tran tail_v avg v(TAILSRC) from=8u to=136u
 
 * sample 100 ns before the end of each code
 linearize

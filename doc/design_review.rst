@@ -193,7 +193,7 @@ specification's.
    * - R16
      - The DAC bench held the gain-stage tail at VCC - 1.45 V at every corner.
      - minor
-     - The bench runs a whole filter beside the DAC and holds the DAC's
+     - The bench solves a whole filter first and holds the DAC's
        output at that filter's tail voltage, at the run's corner, supply,
        temperature and sample. That filter runs at code 0, since at code 32
        one mismatch sample oscillated and rippled the tail.

@@ -54,7 +54,7 @@ def test_run_from_another_folder(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("script", ["ac.py", "func.py", "step.py", "hd3.py", "vce.py", "optable.py",
-                                    "overload.py", "mode_change.py", "model.py", "model_check.py"])
+                                    "overload.py", "mode_change.py", "model.py", "model_check.py", "dac.py"])
 def test_bench_script_starts_from_another_folder(tmp_path, script):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     environment.pop("PYTHONPATH", None)

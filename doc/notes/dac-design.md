@@ -45,7 +45,7 @@ The inverters draw only leakage at rest, and the cascode bias draws 3.0 uA from 
 
 ## Testbench
 
-benches/dac.sp feeds kq_dac from kq_bias (20 MHz range) with IB1 and IB2 into the core's diode loads. A whole klobiquad at code 32 on the 20 MHz range runs beside the DAC, and ITAIL is held at that filter's tail voltage through a 0 V sense source, so the held voltage follows the corner, supply, temperature and mismatch sample (the bench prints it as tail_v). The six QTRIM pins are driven through 1 kohm from pulse sources with 20 ns edges, which step the code from 0 to 63 in one transient, 2 us per code after 10 us at code 0. ITAIL is sampled 100 ns before the end of each code and written to dac_codes.txt in the run folder as code and current. measure/dac.py reads that table and prints step_pct (the largest |I3(c+1) - I3(c)|/I3(c) in percent), lsb_pct (mean step over I3_0), span_pct and worst_code (the lower code of the largest step). A missing table, a garbled line, a missing or repeated code and a current that is not positive each stop it with an error. So does any current under 1 uA, which means a dead reference.
+benches/dac.sp feeds kq_dac from kq_bias (20 MHz range) with IB1 and IB2 into the core's diode loads. ITAIL is held through a 0 V sense source at the tail voltage of a whole klobiquad at code 0 on the 20 MHz range. benches/dac.py solves that filter's operating point first, with the same corner, sample and fallbacks as the AC benches, and then runs the staircase deck with the voltage it found, so the held voltage follows the corner, supply, temperature and mismatch sample (the bench prints it as tail_v). The six QTRIM pins are driven through 1 kohm from pulse sources with 20 ns edges, which step the code from 0 to 63 in one transient, 2 us per code after 10 us at code 0. ITAIL is sampled 100 ns before the end of each code and written to dac_codes.txt in the run folder as code and current. measure/dac.py reads that table and prints step_pct (the largest |I3(c+1) - I3(c)|/I3(c) in percent), lsb_pct (mean step over I3_0), span_pct and worst_code (the lower code of the largest step). A missing table, a garbled line, a missing or repeated code and a current that is not positive each stop it with an error. So does any current under 1 uA, which means a dead reference.
 
 Note that step_pct is a ratio, so it does not see a reference current that is wrong but alive. The absolute tail current is judged by the rows of the core.
 
