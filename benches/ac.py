@@ -5,6 +5,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.filterbench import (TRIM_TEMP, TRIM_VDD, Filterbench, log, main_for_range,  # noqa: E402
                                  open_session, write_deck)
+from measure.ranges import range_ratio  # noqa: E402
 from measure.trim import MID_CODE, evaluated  # noqa: E402
 
 
@@ -24,10 +25,8 @@ def measure(run, range_name):
         # ratio as the func bench takes it, so the mismatch samples give it without a func run.
         if range_name == "20m" and (run.temp, run.vdd) == (TRIM_TEMP, TRIM_VDD):
             bench.select_range("2m")
-            lower = bench.trim(log)
-            f0_2m = bench.trim_responses[lower.code].f0
-            log(f"2m range trimmed to code {lower.code}: f0 {f0_2m / 1e6:.5g} MHz")
-            result["range_ratio"] = held.f0 / f0_2m
+            _, lower = bench.trim_and_hold(log)
+            result["range_ratio"] = range_ratio({"20m": held.f0, "2m": lower.f0})
     return result
 
 

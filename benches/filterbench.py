@@ -362,9 +362,13 @@ class Filterbench:
         return read_named(path, names)
 
     def trim_and_hold(self, log):
-        """The trimmed code, and the small-signal resonance with it held at the run's own point."""
+        """The trimmed code, and the small-signal resonance with it held at the run's own point.
+        At the trim point that is the search's own response to the code."""
         trim = self.trim(log)
-        held = self.ac(trim.code, self.run.vdd, self.run.temp)
+        if (self.run.temp, self.run.vdd) == (TRIM_TEMP, TRIM_VDD):
+            held = self.trim_responses[trim.code]
+        else:
+            held = self.ac(trim.code, self.run.vdd, self.run.temp)
         log(f"held code {trim.code} at {self.run.temp:g} C, {self.run.vdd:g} V: f0 {held.f0 / 1e6:.5g} MHz, "
             f"Q {held.q:.5g}, phase {held.phase_deg:.1f} deg")
         if held.inverted:

@@ -4,8 +4,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.filterbench import (RANGES, BenchError, Filterbench, log, main, open_session,  # noqa: E402
-                                 settle_time, whole_periods, write_deck)
+from benches.filterbench import (RANGES, Filterbench, log, main, open_session, settle_time,  # noqa: E402
+                                 whole_periods, write_deck)
+from measure.ranges import range_ratio  # noqa: E402
 from measure.spectrum import mean_level, selectivity_db, worst  # noqa: E402
 
 TONE_VOLTS = 0.3e-3
@@ -13,18 +14,14 @@ WINDOW_PERIODS = 4
 
 
 def measure(run):
-    figures, selectivity = {}, {}
+    figures, selectivity, f0_by_range = {}, {}, {}
     deck = write_deck(run, "tones", "2m")
     with open_session(run, deck) as session:
         bench = Filterbench(session, run, "2m")
         for range_name in sorted(RANGES, key=lambda name: RANGES[name][1]):
             bench.select_range(range_name)
-            trim = bench.trim(log)
-            response = bench.ac(trim.code, run.vdd, run.temp)
-            if response.inverted:
-                raise BenchError(f"range {range_name}, code {trim.code}: peak inverted at "
-                                 f"{run.temp} C and {run.vdd} V, the filter oscillates")
-            f0 = response.f0
+            trim, response = bench.trim_and_hold(log)
+            f0 = f0_by_range[range_name] = response.f0
 
             # window of whole periods of f0/2 after the envelope has settled
             base = f0 / 2
@@ -41,7 +38,7 @@ def measure(run):
                             f"out_cm_drop_{range_name}_v": drop})
 
     _, figures["selectivity_db"] = worst(selectivity, higher_is_better=True)
-    figures["range_ratio"] = figures["f0_20m_mhz"] / figures["f0_2m_mhz"]
+    figures["range_ratio"] = range_ratio(f0_by_range)
     return figures
 
 

@@ -361,7 +361,10 @@ taken and the row, test or run that covers it.
      - IB2 cells drawn as arrays (0.089 % rms from the cells) and the
        switched cells recentred, 9.925 to 10.078 over the corners. Under
        mismatch the ratio still spreads from 9.875 to 10.147 in five
-       samples, from a source not yet traced.
+       samples. The spread comes from the core's I2 sinks, chiefly the
+       reference diode xmb2 (0.65 % rms of 0.75 %); sinks of 24 by 8 um
+       fingers halve it on the schematic and are proposed for the drawn
+       core, and one sample of five still reaches 10.104 with them.
      - range_ratio and the project's own range_ratio_mc (in
        signoff/pending).
    * - R36

@@ -28,3 +28,5 @@ The ratio of f0 on the 20 MHz range to f0 on the 2 MHz range, both at code 32, t
 | cell 1, before | 0.287 % | 0.62 % |
 
 The nominal ratio at code 32 is 10.0096 as drawn and 10.0101 before. These runs switched the gates of cells 2 to 10, before their cascodes were switched instead; the devices and their order in the netlist are the same.
+
+With the switched cells at 8.44 um and the schematic core of commit a7c3f2a the ten cells gave 0.090 % (largest 0.17 %, seeds 1 to 12), the same share. The ratio's spread in the sign-off samples comes from the core's I2 sinks instead, which give 0.65 % on the same method, while the f core and every other part of kq_bias give 0.04 % or less (note on the spread under mismatch). No device of kq_bias was changed for it.

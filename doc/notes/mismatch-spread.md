@@ -50,6 +50,63 @@ Samples 6, 18 and 19 at tt on the 2 MHz range did not finish: Newton found no op
 
 ## Range ratio under mismatch
 
-The range ratio is the func bench's figure, and a row on func.range_ratio with five samples would run the func bench five times, 65 to 80 s each at tt (two trims, two AC runs and two transients). At 27 C and 3.3 V the 20 MHz AC bench trims the 2 MHz range as well and prints the ratio of the two trimmed centre frequencies, which is the func bench's definition at tt. The row range_ratio_mc shares the samples of q_trim_20m_mc. The extra trim adds six AC runs, 16 to 20 s, to each of the six ac_20m runs at tt (the five samples and the plain run), about 2 CPU minutes against about 6 for five func runs. At tt without mismatch it gives 10.0108, as the func bench does. In the five-sample run each sample's 2 MHz trim inside mismatch_20m found the code and f0 of the same sample in mismatch_2m, so the mismatch draws of a seed are the same in both benches.
+The range ratio is the centre frequency of the 20 MHz range over that of the 2 MHz range, each with its own trimmed code (found at 27 C and 3.3 V) held at the run's temperature and supply. Both the func bench and the 20 MHz AC bench take each range's f0 from Filterbench.trim_and_hold and the ratio from measure.ranges.range_ratio, so the two figures share one definition. At the trim point trim_and_hold returns the search's own response to the trimmed code rather than running the same AC analysis again. At 27 C and 3.3 V the 20 MHz AC bench trims the 2 MHz range as well and prints the ratio, and the row range_ratio_mc shares the samples of q_trim_20m_mc instead of running the func bench (65 to 80 s at tt, two trims, two AC runs and two transients) for each sample. The extra trim adds six AC runs, 16 to 20 s, to each ac_20m run at tt. In the five-sample run each sample's 2 MHz trim inside mismatch_20m found the code and f0 of the same sample in mismatch_2m, so the mismatch draws of a seed are the same in both benches.
 
-On the redrawn core (commit fdc3973 with the switched IB2 cells at 8.39 um) the two figures no longer agree without mismatch: the ac bench gave 9.95 at tt and the func bench 10.01, with the 2 MHz range's f0 equal in both (1.9026 MHz) and the 20 MHz range's f0 at 18.931 against 19.045 MHz. Why the 20 MHz f0 of the two benches differs was not found. The five samples of the 20 MHz bench at tt give a range ratio of 9.875, 9.989, 10.001, 10.022 and 10.147 (switched cells at 8.44 um), so the row range_ratio_mc is missed on both sides and stands in signoff/pending.
+### The two benches agree without mismatch
+
+An earlier entry here recorded a range ratio of 9.95 from the AC bench and 10.01 from the func bench at tt on the redrawn core (switched IB2 cells at 8.39 um), with the 20 MHz f0 at 18.931 against 19.045 MHz. That pair of figures came from runs on two different netlists, not from a difference between the benches. Both benches were run by hand on the cells of the sign-off run with the switched IB2 cells set back to 8.39 um (extracted core, bias and DAC schematic, tt, 27 C, 3.3 V). Each trimmed the 20 MHz range to code 29 at 18.931 MHz and the 2 MHz range to code 34 at 1.9026 MHz, and both printed 9.95004. On the cells as they stand (8.44 um) `signoff sim signoff/klobiquad.toml func ac_20m --corner tt --samples 0` gave 19.0256 and 1.90257 MHz and a ratio of 9.99998 in both benches, as the clean-clone CI run of commit 8a956df did. The 19.045 MHz of the func bench was not reproduced on either state. The two benches build the same deck apart from the stimulus sources, whose AC parts are equal, and they trim the ranges in opposite order. Every point sets the range, the code and the supply with alterparam before a reset, so no parameter is left over from the other range's trim.
+
+### Where the spread comes from
+
+At tt the five sign-off samples gave 9.875, 9.989, 10.001, 10.022 and 10.147 (`signoff sim benches/mismatch.toml mismatch_20m --corner tt --samples 5`, extracted core, 2026-12-25, and the same five figures again with the shared definition above, 9 min 30 s on two cores), 0.87 % rms about 10, while the row allows 9.9 to 10.1. The shares were found as in the note on mismatch attribution. The cells were copied outside the repository with `mm_ok=0` on every kit device except one group, and the whole filter was run in AC at tt, 27 C and 3.3 V with the code held at 32, each seed on both ranges in separate ngspice runs. The core is the schematic (cells/kq_core.spice of commit a7c3f2a), since the extraction is flat and its devices cannot be grouped by name. The schematic core has no wiring poles, so its nominal ratio is 10.0974 (1.94949 and 19.6847 MHz) against 10.000 on the extraction. A run whose operating point Newton did not find was dropped, since these runs have no fallback. The draws of a seed follow the order of the devices that keep their mismatch, so runs of different groups see different draws, while runs of the same group in two variants of the cells see the same ones.
+
+| Devices that keep their mismatch | Seeds (converged) | rms change of the ratio | Largest | rms change of f0, 2 MHz and 20 MHz |
+|---|---|---|---|---|
+| all | 48 (37) | 0.75 % | 1.84 % | 2.13 and 1.87 % |
+| I2 sinks of the core (xmb2, xmt1a, xmt1b, xmt2, xmt3a, xmt3b, xmtc, xmtf) | 36 (36) | 0.65 % | 1.46 % | 1.08 and 0.44 % |
+| xmb2 alone | 12 (12) | 0.49 % | 0.94 % | 0.82 and 0.34 % |
+| the other seven I2 sinks | 12 (12) | 0.16 % | 0.25 % | 0.28 and 0.12 % |
+| every device except the I2 sinks | 24 (18) | 0.12 % | 0.32 % | 2.29 and 2.28 % |
+| IB2 cells of kq_bias (xmp5_*) | 12 (12) | 0.090 % | 0.17 % | 0.11 and 0.04 % |
+| f core of kq_bias | 12 (12) | 0.039 % | 0.07 % | 1.96 and 1.92 % |
+| g1 doublet | 12 (12) | 0.026 % | 0.05 % | 0.01 and 0.03 % |
+| adder | 12 (12) | 0.022 % | 0.05 % | 0.07 and 0.06 % |
+| g2 pairs | 12 (11) | 0.010 % | 0.02 % | 0.01 and 0.00 % |
+| I1 sinks and cascode bias resistor | 12 (12) | 0.009 % | 0.02 % | 0.00 and 0.01 % |
+| gain stage, pair, cascodes, loads and followers | 12 (10) | 0.008 % | 0.01 % | 0.04 and 0.03 % |
+| g3 doublet | 12 (12) | 0.005 % | 0.01 % | 0.69 and 0.69 % |
+| diode loads of node 1 | 12 (12) | 0.005 % | 0.02 % | 0.05 and 0.04 % |
+| q core of kq_bias | 12 (12) | 0.003 % | 0.01 % | 0.01 and 0.01 % |
+| node-2 loads and common-mode loop | 12 (12) | 0.002 % | 0.00 % | 0.00 and 0.00 % |
+| kq_dac | 12 (12) | 0.001 % | 0.00 % | 0.00 and 0.00 % |
+| capacitors of the core | 12 (12) | 0.000 % | 0.00 % | 0.01 and 0.01 % |
+| range switch (xmrp, xmrn, xmsw, xmswn, xmoff) | 12 (12) | 0.000 % | 0.00 % | 0.00 and 0.00 % |
+| rest of kq_bias (start-up, wire loads) | 12 (12) | 0.000 % | 0.00 % | 0.00 and 0.00 % |
+
+The I2 sinks alone account for the spread. Over seeds 1 to 24 they gave 0.59 %, and 0.58 % with the f core's mismatch kept as well, seed by seed within 0.08 %, so the two do not interact. With the whole bias and DAC kept as well the figure was 0.59 %, and with the doublets, g2 and the diode loads 0.33 % (18 of 24 converged, on other draws). Their reference diode xmb2 carries most of it. Every bipolar group cancels in the ratio, because a doublet's or a pair's gm at balance is its current over VT times a ratio of areas, whatever the current. An sg13_hv_nmos mirror does not cancel. A threshold error dVT moves the output's current by gm/ID times dVT, and xmb2 (two fingers of 12 by 4 um, sigma of VT 7 mV um over the root of 96 um2, 0.71 mV) runs at gm/ID near 6 at 26.5 uA on the 20 MHz range and near 14 at 2.65 uA on the 2 MHz range (hv_nmos.csv, between its L 2 and L 5 rows at 27 C). One sigma of xmb2 alone therefore moves every I2 tail by about 1.0 % on the 2 MHz range and 0.4 % on the 20 MHz range, and the ratio by the difference, as the table shows. The switched IB2 cells (0.09 %, note on bias mismatch) and every other device together (0.12 %) are small against it.
+
+### Proposed change to the I2 sinks
+
+The fix lies in the drawn core, so it is proposed here and was not made. Every device of the I2 group (xmb2, xmt1a, xmt1b, xmt2, xmt3a, xmt3b, xmtc, xmtf) would be drawn with each finger 24 um wide and 8 um long instead of 12 by 4 um, with the same number of fingers, and as, ad, ps and pd doubled. The density and gm/ID stay as they are and the area grows fourfold, so sigma of VT halves, and the group grows from about 3,400 to 13,400 um2, some 6 % of the core's 159,590 um2. The change was run on scratch copies of the schematic core with the method above, seeds 1 to 36 for the sinks alone and 1 to 24 for every device, against the same draws as the core as drawn.
+
+| I2 sink fingers | Nominal f0, 2 MHz and 20 MHz | Nominal ratio | rms change of the ratio, I2 sinks alone (36 seeds) | rms change, every device (common converged seeds) |
+|---|---|---|---|---|
+| 12 by 4 um, as drawn | 1.94949 and 19.6847 MHz | 10.0974 | 0.651 % | 0.567 % on the 16 seeds of the next but one row, 0.582 % on the 15 of the last |
+| 12 by 8 um | 1.90784 and 19.5016 MHz | 10.2218 | 0.369 % (34 converged) | not run |
+| 24 by 8 um, proposed | 1.91422 and 19.5598 MHz | 10.2182 | 0.319 % | 0.291 % (16 seeds) |
+| 24 by 16 um | 1.89433 and 19.4664 MHz | 10.2762 | 0.187 % | 0.205 % (15 seeds) |
+
+Seed by seed the 24 by 8 um sinks halve the ratio's change (for example +1.34 to +0.70 % and -1.26 to -0.65 %). The 24 by 16 um fingers cut it to a third, but they raise the gate voltage of xmb2 by 0.1 V, and at slow_cold on the 20 MHz range the common-mode loop tail xmtc already sits at 0.55 V against a gate voltage of 0.93 V (schematic operating point, code 32), so they were not taken. The 24 by 8 um fingers leave every tail voltage within 2.4 mV of the core as drawn at tt, slow_cold and fast_hot on both ranges, and the gate line 5 to 10 mV lower (schematic operating points, code 32).
+
+The longer fingers also lower the nominal f0, by 1.8 % on the 2 MHz range and 0.6 % on the 20 MHz range, which is read as the tails' smaller excess of current over the reference diode at their higher drain voltage. The nominal ratio on the schematic therefore rises by 1.2 %. After the change the switched IB2 cells of kq_bias, which carry nine tenths of the 20 MHz range's current, must be narrowed by about 1.3 % (from 8.44 to near 8.33 um) and the ratio centred again on the new extraction, and R_F checked against the f0 windows. With every device kept the proposed sinks gave 0.29 % rms on the schematic core. The change was also tried on the extracted core, in a scratch copy of the sign-off netlist with each of the 71 extracted I2 fingers at twice the width and length and the switched IB2 cells at 8.33 um, running benches/ac.py --range 20m by hand with the headers of the sign-off's tt run and its five samples. These samples draw the same normalised errors as the sign-off's, device by device.
+
+| Sample | Range ratio, as drawn | Range ratio, proposed sinks | Change from the nominal, as drawn | Change from the nominal, proposed |
+|---|---|---|---|---|
+| none | 9.99998 | 10.0064 | | |
+| 1 | 9.87491 | 9.9372 | -1.25 % | -0.69 % |
+| 2 | 9.98874 | 10.0013 | -0.11 % | -0.05 % |
+| 3 | 10.0011 | 10.0033 | +0.01 % | -0.03 % |
+| 4 | 10.0219 | 10.0121 | +0.22 % | +0.06 % |
+| 5 | 10.1473 | 10.1041 | +1.47 % | +0.98 % |
+
+The rms about the nominal falls from 0.87 to 0.54 %, and the 20 MHz f0 at tt from 19.026 to 18.690 MHz and the 2 MHz f0 from 1.9026 to 1.8678 MHz. Sample 5 still lies 0.04 % over 10.1, of which the 0.06 % that the nominal sits above 10 is a part. Its change fell by a third, not by half, so about 0.5 % of it comes from a source that the schematic attribution does not show, which was not traced. The proposed sinks therefore do not by themselves make range_ratio_mc safe.
