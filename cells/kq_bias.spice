@@ -421,25 +421,31 @@ xmoff pc_sw RANGE VCC VCC sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u p
 
 * start-up, one for each core: a weak source holds the start node high, and so the kick on, until
 * the core mirrors out current; the q core's node is start, the f core's start_f
-xmw1_q w1_q GND VCC VCC sg13_hv_pmos w=0.5u l=200u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; stack of four, about 50 nA
-xmw2_q w2_q GND w1_q VCC sg13_hv_pmos w=0.5u l=200u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmw3_q w3_q GND w2_q VCC sg13_hv_pmos w=0.5u l=200u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmw4_q start GND w3_q VCC sg13_hv_pmos w=0.5u l=200u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcs_q VCC start cap_cmim w=12u l=12u ; 0.22 pF: start follows a fast ramp, which the stack and its own gate load lag by volts
+* The weak source is a short pmos copy of a resistor-fed diode. A stack of long pmos with its
+* gates on GND was used before, and on a 1 us ramp its inner nodes swung to -16 V in ngspice.
+xmwd wg wg VCC VCC sg13_hv_pmos w=18u l=2u as=6.12p ad=6.12p ps=36.68u pd=36.68u ; 36 units
+xrw wg GND GND rppd w=0.5u l=2600u ; 1.36 Mohm as xrb_f, 1.8 uA at 3.3 V
+xmw_q start wg VCC VCC sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; a 36th, about 50 nA
+xcs_q VCC start cap_cmim w=12u l=12u ; 0.22 pF: start follows a fast ramp
 xmd_q seen_q pg_q VCC VCC sg13_hv_pmos w=0.5u l=15u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; a q unit over 240, 57 nA
 xmdd_q seen_q seen_q GND GND sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; detector diode
-xmc_q start seen_q GND GND sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 8:1, outruns the stack ninefold
-xms_q pg_q start GND GND sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; strong kick: the detector sees the mirror current, so a kick that overdrives the core ends at once
+xmc_q start seen_q GND GND sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 8:1, outruns the weak source ninefold
+xmip_q kick_q wg VCC VCC sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xmw_q, holds the kick off once start falls
+* A full inverter here (pmos gate on start) cost Newton a second point at -40 C and 3.0 V.
+xmin_q kick_q start GND GND sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; turns the kick on while start is high
+* The kick feeds the left collector node, not the mirror line. The left devices take the extra
+* current, so the core runs only ln(8 + 18 Ik/I)/ln 8 times high and the loop never opens. A kick
+* on the mirror line opened it at four times the current, and the core came back in 10 us.
+xms_q a_q kick_q VCC VCC sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; a few uA, the core at most 1.5 times high while kicked
 
-xmw1_f w1_f GND VCC VCC sg13_hv_pmos w=0.5u l=200u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the q core
-xmw2_f w2_f GND w1_f VCC sg13_hv_pmos w=0.5u l=200u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmw3_f w3_f GND w2_f VCC sg13_hv_pmos w=0.5u l=200u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmw4_f start_f GND w3_f VCC sg13_hv_pmos w=0.5u l=200u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmw_f start_f wg VCC VCC sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the q core
 xcs_f VCC start_f cap_cmim w=12u l=12u
 xmd_f seen_f pg_f VCC VCC sg13_hv_pmos w=0.5u l=15u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; an f unit over 48, 55 nA
 xmdd_f seen_f seen_f GND GND sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; detector diode
 xmc_f start_f seen_f GND GND sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xms_f pg_f start_f GND GND sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmip_f kick_f wg VCC VCC sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmin_f kick_f start_f GND GND sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xms_f a_f kick_f VCC VCC sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire loads
 xwpg_q pg_q GND cparasitic c=40f

@@ -18,7 +18,7 @@ Every output is a cascoded sg13_hv_pmos pair on the core's own mirror and cascod
 
 ## Start-up
 
-Each core has a start-up of its own, on the nodes start (q core) and start_f (f core). A stack of four long sg13_hv_pmos (about 50 nA) holds the node up, helped during a fast ramp by a 0.22 pF cap_cmim from VCC. While the node is high, an sg13_hv_nmos (w 4 um, l 1 um) pulls the core's mirror line down and forces current into the loop. A small pmos copy of the mirror (57 nA from the q core, 55 nA from the f core) feeds an nmos diode, whose 8:1 copy pulls the node down once the core mirrors out current, and the kick is then off (the node sits at 6 to 8 mV). A kick that overdrives its core ends at once, because the detector sees the mirror current and not the loop's own nodes. The state at DC does not depend on the caps. After start-up the two start-ups draw about 0.2 uA by their sizes (detectors and stacks), which was not measured on its own.
+Each core has a start-up of its own, on the nodes start (q core) and start_f (f core). A short sg13_hv_pmos (xmw_q, xmw_f), a 36th copy of a diode fed by 1.36 Mohm of rppd, holds the node up with about 50 nA, helped during a fast ramp by a 0.22 pF cap_cmim from VCC. While the node is high, an nmos pulls the gate of a pmos kick (w 1 um, l 4 um) low, and the kick feeds a few uA into the core's left collector node (a_q, a_f). The left devices take that current, so a kicked core runs at most about 1.5 times high and its loop stays closed. A small pmos copy of the mirror (57 nA from the q core, 55 nA from the f core) feeds an nmos diode, whose 8:1 copy pulls the node down once the core mirrors out current. A further copy of the weak source then holds the kick's gate at VCC (the node sits at 7 to 11 mV). The state at DC does not depend on the caps. The weak source's branch draws 1.5 to 2.5 uA, and the two start-ups add about 0.2 uA by their sizes, which was not measured on its own. The note on bias failures explains why neither a long pmos stack nor a kick on the mirror line is used.
 
 ## Ports
 
@@ -45,6 +45,7 @@ Operating points of the schematic alone, run by hand on 2026-12-25 from a scratc
 | IB3 | 27.203 uA | 23.427 uA | 31.662 uA |
 | IB3 change, 3.0 to 3.6 V | +0.047 % | +0.055 % | +0.040 % |
 | supply current, 3.0 / 3.6 V | 127.30 / 127.41 uA | 103.82 / 103.92 uA | 154.12 / 154.22 uA |
+| supply current with the start-up of the note on bias failures, corner's own supply | 129.47 uA | 105.44 uA | 156.92 uA |
 
 IB3 at -40 and 85 C is 0.9673 and 1.0208 times its value at 27 C (tt, 3.3 V), against 0.9697 and 1.0189 with the cell before, which takes out part of the fall of the held Q with temperature. The same deck with the cell before the cores were redrawn gave at tt and 3.3 V IB1 20.049 uA, IB2 28.781 and 2.7378 uA, IB3 27.198 uA and 127.38 uA of supply. The outputs therefore moved by -0.1 to +0.02 %, and the supply current by -0.02 uA.
 
@@ -63,19 +64,19 @@ benches/bias_step.sp injects 1 uA into the q core's left collector node (a_q) an
 | IB3 settling to 2 % | 0.17 us | 0.15 us | 0.18 us |
 | IB2 settling to 2 % | 2.53 us | 2.40 us | 2.56 us |
 | IB3 change after the supply step | 0.0068 % | 0.0092 % | 0.0050 % |
-| largest start after start-up | 7.0 mV | 6.0 mV | 8.1 mV |
+| largest start after start-up | 8.8 mV | 7.8 mV | 11.0 mV |
 
 The bench reads the q core's start node only. With RANGE low, which the bench does not run, a scratch copy of the deck at tt gave 1.6 % overshoot and 1.2 us settling on IB2. IB2 settles more slowly than IB3 because the f core's mirror line carries the gates of all ten IB2 cells on a reference current of 0.33 uA.
 
-Start-up from supply ramps of 1 us, 10 us and 1 ms is measured by the benches startup_1us, startup and startup_1ms, from the end of the ramp until every signal stays within 1 % of its final value. `signoff sim` of each at tt, slow_cold and fast_hot, 2026-12-25, extracted core:
+Start-up from supply ramps of 1 us, 10 us and 1 ms is measured by the benches startup_1us, startup and startup_1ms, from the end of the ramp until every signal stays within 1 % of its final value. `signoff sim signoff/klobiquad.toml startup_1us startup_1ms startup bias_step --corner <corner> --samples 0` with the start-up as changed on 2026-12-25, extracted core:
 
 | Ramp | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| 10 us | 0.47 us | 3.54 us | 0.08 us |
-| 1 us | 9.9 us | no value | no value |
+| 10 us | 3.638 us | 5.15 us | 1.116 us |
+| 1 us | 7.402 us | 8.499 us | 5.397 us |
 | 1 ms | no value | no value | no value |
 
-Where no value is given, ngspice stopped with "timestep too small" in the core's gain pair (xcore.x262): at 0.66 and 0.58 us on the 1 us ramp, and at 0.46, 0.55 and 0.56 ms (VCC 1.5 to 2.0 V) on the 1 ms ramp. On the 1 us ramp the bias cores run at about four times their currents while VCC rises, and with the cell before the cores were redrawn the same deck settled in 0.32 us at slow_cold and 0.20 us at fast_hot (scratch copies of the runs). The 1 ms stop is the one the design review saw with the cell before, in the same device (note on bias failures).
+On the 1 ms ramp ngspice stops where node 2 of the core falls under node 1 or comes back (VCC 1.5 to 2.2 V). That lies in the core's common-mode loop of node 2, and a change to it is proposed in the note on bias failures.
 
 ## Operating point
 

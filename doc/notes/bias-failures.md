@@ -50,13 +50,46 @@ With the gates of cells 2 to 10 switched between the mirror line and VCC, switch
 
 With one start node and the two detectors in series, a core that started first stayed kicked until the other ran. On a 1 us ramp the q core then ran at four times its current for some microseconds, and ngspice stopped in the core's gain pair (timestep too small in xcore.x262). Each core now has its own stack, cap, detector and kick.
 
-## Open: the redrawn cores overdrive on a 1 us ramp
+## A long pmos stack broke the 1 us ramp in ngspice
 
-On a 1 us supply ramp both cores run at about four times their currents while VCC rises, and recover only in 1 us (q core) to 10 us (f core), since the mirror line is pulled back up by the reference current alone (1.7 and 0.33 uA) while the left devices saturate. At slow_cold and fast_hot ngspice then stops in the core's gain pair (xcore.x262) before the ramp ends. With the cell before the redrawn cores the same runs settled in 0.32 and 0.20 us. A start-up cap of 54 fF in place of 0.22 pF with 16:1 detectors did not help at fast_hot, and was not kept. Not fixed.
+The figures of this and the next two sections come from scratch copies of the start-up decks (extracted core, RANGE high, code 32) and of the weak source alone, run by hand on 2026-12-25 outside the repository, and from `signoff sim signoff/klobiquad.toml startup_1us startup_1ms startup bias_step --corner <corner> --samples 0` on the cell as changed here.
 
-## Open: the core stops on a 1 ms ramp
+The weak source of each start-up was a stack of four sg13_hv_pmos of w 0.5 um and l 200 um with their gates on GND. On a 1 us ramp ngspice drove the inner nodes of the stacks far outside the supply: at tt, w1_q and w3_q reached -16.4 and -16.8 V by 0.3 us, and the run stopped with "timestep too small" at 0.62 us. With other kicks the nodes were still at -4 to -6 V at the end of the ramp and snapped back in a few ns, and the run stopped there (1.01 us). ngspice names a device of g3 (xcore.x241, the first of 22 in parallel) in every case, which hid the cause. The stack alone, with the start cap and a diode load, stops at the end of the ramp as well ("trouble with node a1", inner node at -18.7 V). Sixteen devices of l 50 um reach -8.9 V. The node is left to the channel charge of the long devices, which the quasi-static model moves to the ends at once, while a real channel of 200 um fills in tens of microseconds, so the swing is an artefact of the model in a fast ramp and not a circuit state.
 
-In a scratch run at tt with an earlier state of this change (shared start-up), the bias cores ran from VCC about 1.5 V on a 1 ms ramp, and node 2's common mode of the core then fell to about 0.16 V at VCC 1.65 V, under node 1, and climbed with VCC. In the sign-off runs of the cell as drawn, ngspice stops in the gain pair (xcore.x262) at VCC 1.5 to 2.0 V at all three corners. The design review saw the same with the cell before. It lies in the core and is not fixed here.
+The weak source is now a short pmos (w 0.5 um, l 2 um) for each core, a 36th copy of a diode (xmwd) fed by an rppd of 1.36 Mohm (xrw, as xrb_f). It gives about 50 nA at 3.3 V as before and has no floating inner node. Its branch adds 2.0, 1.5 and 2.5 uA of supply current at tt, slow_cold and fast_hot (bias alone into nmos diodes, 3.3, 3.0 and 3.6 V: 129.47, 105.44 and 156.92 uA against 127.51, 103.92 and 154.42 uA), and the outputs do not move.
+
+## A kick on the mirror line opened the core's loop
+
+With the new weak source and the old kick, an nmos of w 4 um and l 1 um pulling the mirror line down, the 1 us ramp ran through at tt and slow_cold but the cores ran at up to 4 to 9 times their currents (IB2 peak 7.4 and 9.5 times its final value, IB3 5.2 and 5.8 times). The loop is open as soon as the kick draws more than the reference current (1.7 uA in the q core, 0.33 uA in the f core): the left devices then take the whole left branch, their collectors saturate, xmf_q and xmf_f carry nothing, and only the reference diode pulls the mirror line back. The f core took 9.8 us (tt) and 11.8 us (slow_cold) to settle, and the core's tails at three to four times their current pulled node 2 down to saturate g2. At fast_hot the run stopped at 0.91 us in that state.
+
+The kick is now a pmos (xms_q, xms_f, w 1 um, l 4 um) that feeds the left collector node. Its gate kick_q (kick_f) is pulled down by an nmos on the start node and held up by another 36th copy of the weak source once start falls. The left devices take the extra current, so while kicked the core runs at ln(8 + 18 Ik/I)/ln 8 times its current and the loop stays closed whatever the kick. The detectors, the start caps and the start nodes are unchanged, so bias_step reads the same node. A full inverter in place of the weak pull-up worked as well in the ramps but made plain op from zero fail at tt, -40 C, 3.0 V, code 0 and 20 MHz range, besides the point at code 63 that already fails (scratch copies of those two sweep points).
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| startup_1us, settling | 7.402 us | 8.499 us | 5.397 us |
+| startup (10 us ramp), settling | 3.638 us | 5.15 us | 1.116 us |
+| IB2 peak over final, 1 us ramp (scratch) | 1.79 | 1.96 | 1.66 |
+| IB3 peak over final, 1 us ramp (scratch) | 1.43 | 1.44 | 1.40 |
+| start_peak_v (bias_step) | 8.8 mV | 7.8 mV | 11.0 mV |
+
+The 10 us ramp settles later than with the old kick (0.47, 3.54 and 0.08 us), because the f core now starts on a few uA instead of a hard pull on its mirror line. The bias_step figures are those of the cell before to within 0.01 % and 0.01 us. At tt, `signoff sim signoff/klobiquad.toml opsweep --corner tt --samples 0` still fails at the one point it failed at before (-40 C, 3.0 V, code 63, 20 MHz range), and `signoff sim signoff/klobiquad.toml power mode_change --corner tt --samples 0` gives 5.572 mW (5.5656 mW before) and 1.43 us of mode-change settling. The other corners of these benches were not run.
+
+## Node 2 falls under node 1 on a slow ramp
+
+Not fixed. It lies in the core, and every run of the 1 ms ramp stops there: the sign-off runs of this cell at 0.670 ms (tt, VCC 2.21 V), 0.554 ms (slow_cold, 1.66 V) and 0.560 ms (fast_hot, 2.02 V), and the clean-clone run of 8a956df at 0.67 ms (tt). The bias is not involved: at tt, IB1, IB2 and IB3 are at 86 to 91 % of their final values at VCC 1.5 V and within 1.5 % from 1.7 V.
+
+A scratch copy of the tt deck with steps of at most 20 ns (the bench allows 2 us) runs through and shows the event. Up to VCC 1.45 V node 2 sits at VCC, because g2's tail (TAIL2 at VCC minus two VBE) has no headroom. At 1.50 V g2 turns on and node 2 falls to 0.135 V within 3 us, 0.7 V under node 1, so g2 saturates. The common-mode loop of node 2 cannot act: its sense pair xmn1a and xmn1b has its gates on TAIL2, and TAILCM stays at 0 V until VCC exceeds two VBE plus the pair's VGS and xmtc's saturation voltage, about 2.2 V at tt. Meanwhile the fixed load xmp1 and xmp2 carries only three quarters of g2's current, so nothing holds node 2 up. At VCC 2.21 V the loop wakes and node 2 jumps from 0.74 to 1.46 V in 0.5 us. The run with 2 us steps stops at either edge. Which corner stops is a matter of the step history: the clean-clone run gave 0 us at slow_cold with the cell before, while a scratch copy of the same deck and cell stopped at 0.807 ms. With the schematic core (cells/kq_core.spice in place of the extraction) the runs stop at 0.456, 0.807 and 0.560 ms.
+
+The proposed change, in kq_biquad, moves the sense gates from the emitters to the nodes: xmn1a and xmn1b on N1P and N1N, xmn2a and xmn2b on N2P and N2N. The loop then needs one VBE less supply, about 1.6 V at tt, near the 1.5 V where g2 turns on, and node 2 follows node 1 from there. Because the gates no longer see g3's lower VBE, xmn1a and xmn1b go from w 20 um (ng 4) to w 12 um (ng 2), so that node 2 sits as close to node 1 as before. In a scratch copy of the schematic core with this change and the cell as changed here:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 1 ms ramp | runs through, settled by the end of the ramp | same | same |
+| lowest node 2 minus node 1, VCC above 1.2 V | -3.4 mV | -3.5 mV | -3.6 mV |
+| node 2 minus node 1 at the end, changed / as drawn | -3.3 / -4.8 mV | -3.4 / -3.7 mV | -3.6 / -5.3 mV |
+| 1 us ramp, settling, by the bench's 1 % rule with final values at 40 us | 7.39 us | 8.48 us | 5.38 us |
+
+The AC response, the common-mode loop's stability (cm2_step), noise and mismatch were not run with the change, and the layout and extraction of kq_core are untouched.
 
 ## ngspice traps met while writing the tables
 
