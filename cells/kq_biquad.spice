@@ -183,14 +183,12 @@ xmp1c N2P GP VCC VCC sg13_hv_pmos w=45u l=1u ng=9 ad=18p as=18p pd=108u ps=108u 
 xmp2c N2N GP VCC VCC sg13_hv_pmos w=45u l=1u ng=9 ad=18p as=18p pd=108u ps=108u ; mirror of xmp1c
 xmp3 GP GP VCC VCC sg13_hv_pmos w=10u l=1u ng=2 ad=4p as=4p pd=24u ps=24u ; 14.2 uA, 1.4 uA/um, gm/ID 6.3 (hv_pmos.csv row 703), L 1 for a high pole on GP
 
-* common-mode feedback: g3's emitters follow node 2's common mode and g2's
-* follows node 1's, so comparing the two sets node 2 to node 1. Both doublet halves
-* are sensed, so their emitters' signal swings cancel.
-* xmn1a and xmn1b are twice as wide as xmn2a and xmn2b, which offsets the loop by about 23 mV and
-* takes node 2 back up to node 1. g3's units run at a third of g2's density, so with equal
-* devices node 2 would settle 32 mV below node 1 and g2's base-collector junction would open.
-xmn1a GP TAIL2 TAILCM GND sg13_hv_nmos w=20u l=1u ng=4 ad=8p as=8p pd=44u ps=44u ; 6.8 uA, 0.34 uA/um, gm/ID 16
-xmn1b GP TAIL2 TAILCM GND sg13_hv_nmos w=20u l=1u ng=4 ad=8p as=8p pd=44u ps=44u
-xmn2a VCC TAIL3A TAILCM GND sg13_hv_nmos w=10u l=1u ng=2 ad=4p as=4p pd=22u ps=22u ; 6.8 uA, gm/ID 13.5, VGS 0.71 V (hv_nmos.csv row 692)
-xmn2b VCC TAIL3B TAILCM GND sg13_hv_nmos w=10u l=1u ng=2 ad=4p as=4p pd=22u ps=22u
+* common-mode feedback: a pair on node 1 against a pair on node 2 sets node 2 to node 1
+* The gates sit on the nodes, not on g2's and g3's emitters, so the loop works from about
+* 1.6 V of supply, before g2 turns on; on the emitters it woke only at 2.2 V and node 2 fell
+* under node 1 on a slow supply ramp (note on bias failures).
+xmn1a GP N1P TAILCM GND sg13_hv_nmos w=12u l=1u ng=2 ad=4.8p as=4.8p pd=26u ps=26u ; 6.8 uA, w 12 against 10 keeps node 2 within 4 mV of node 1
+xmn1b GP N1N TAILCM GND sg13_hv_nmos w=12u l=1u ng=2 ad=4.8p as=4.8p pd=26u ps=26u
+xmn2a VCC N2P TAILCM GND sg13_hv_nmos w=10u l=1u ng=2 ad=4p as=4p pd=22u ps=22u ; 6.8 uA, gm/ID 13.5, VGS 0.71 V (hv_nmos.csv row 692)
+xmn2b VCC N2N TAILCM GND sg13_hv_nmos w=10u l=1u ng=2 ad=4p as=4p pd=22u ps=22u
 .ends kq_biquad

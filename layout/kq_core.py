@@ -80,10 +80,10 @@ ROWS = [
      "xbiquad.xd2a", "xbiquad.xd2b", "xbiquad.xd2c", "xbiquad.xd2d", "xdq24"],
     ["xdq25", "xbiquad.xd2h", "xbiquad.xd2g", "xbiquad.xd2f", "xbiquad.xd2e",
      "xbiquad.xd1e", "xbiquad.xd1f", "xbiquad.xd1g", "xbiquad.xd1h", "xdq26"],
-    ["xbiquad.xmp1/1", "xbiquad.xmp1/2", "xbiquad.xmp1c", "xbiquad.xmp4", "|",
-     "xbiquad.xmp3", "xbiquad.xmp2c", "xbiquad.xmp2/2", "xbiquad.xmp2/1"],
     ["xrcas", "xmfp", "xbiquad.xmn1a", "xbiquad.xmn1b", "xmcs", "|",
      "xmb1", "xbiquad.xmn2b", "xbiquad.xmn2a", "xmfn", "xmta"],
+    ["xbiquad.xmp1/1", "xbiquad.xmp1/2", "xbiquad.xmp1c", "xbiquad.xmp4", "|",
+     "xbiquad.xmp3", "xbiquad.xmp2c", "xbiquad.xmp2/2", "xbiquad.xmp2/1"],
 ]
 
 # I2 sinks in three evenly spaced rows, each mirrored about the axis, with every
@@ -160,7 +160,7 @@ PAD_PITCH = 0.90
 PAD_X, PAD_Y = 0.66, 0.22
 TRACK, SUPPLY_TRACK, TRACK_GAP = 0.30, 1.20, 0.50
 DEVICE_GAP, RESISTOR_GAP, TAP_GAP = 1.6, 4.0, 1.0
-CAP_GAP = 1.4
+CAP_GAP = 1.3
 GRID = 0.005
 
 

@@ -10,7 +10,7 @@ The biquad (kq_biquad) is the two-integrator loop of A BiCMOS Gm-C bandpass filt
 
 Every tail of the biquad is a number of equal sg13_hv_nmos fingers mirrored from IB2. g1 takes 20 fingers and g3 12, so the diodes carry the same 16 fingers per side as in the first cut, and g2 takes 33. This gives a1 = 0.64 x 20/32 = 0.40 and Q0 = sqrt(2 g2 g3)/g_d = 0.70, both ratios of fingers and of capacitors. A low a1 keeps node 1 small for a given output, which is what linearises g2 and the gain stage.
 
-Node 2 has no DC path of its own, so its common mode is held by a loop. The common emitters of g3 follow node 2's common mode and that of g2 follows node 1's. An nmos pair compares the two and a pmos mirror returns the difference to a part of the node 2 loads. The larger part of the loads is fixed, mirrored from a one-finger tail, which keeps the loop's gain and the capacitance on its gate line low. A third of C1 is drawn to ground (6 pF on each side), which gives this loop its dominant pole.
+Node 2 has no DC path of its own, so its common mode is held by a loop. An nmos pair with its gates on node 1 and a pair with its gates on node 2 share one tail and compare the two common modes, and a pmos mirror returns the difference to a part of the node 2 loads. The gates sit on the nodes rather than on g2's and g3's emitters, so the loop holds node 2 from about 1.6 V of supply. The larger part of the loads is fixed, mirrored from a one-finger tail, which keeps the loop's gain and the capacitance on its gate line low. A third of C1 is drawn to ground (6 pF on each side), which gives this loop its dominant pole.
 
 The gain stage (kq_gain) is a pair of three Nx = 10 units a side with rsil loads RC of five units, npn cascodes and output followers. Its gain is A_G = I3 RC/VT, 2.34 at code 32. I3 comes from the trim DAC, whose reference is the rsil ΔVBE core of kq_bias, so A_G = k ln N RC/R_P is a ratio of 5 and 26 identical rsil units. The cascode base sits 30 mV under VCC, which leaves the pair as much collector voltage as the cascodes' own junctions allow. Nx = 1 output followers keep the output common mode under VCC - 0.73 V when hot.
 

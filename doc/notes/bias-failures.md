@@ -76,11 +76,11 @@ The 10 us ramp settles later than with the old kick (0.47, 3.54 and 0.08 us), be
 
 ## Node 2 falls under node 1 on a slow ramp
 
-Not fixed. It lies in the core, and every run of the 1 ms ramp stops there: the sign-off runs of this cell at 0.670 ms (tt, VCC 2.21 V), 0.554 ms (slow_cold, 1.66 V) and 0.560 ms (fast_hot, 2.02 V), and the clean-clone run of 8a956df at 0.67 ms (tt). The bias is not involved: at tt, IB1, IB2 and IB3 are at 86 to 91 % of their final values at VCC 1.5 V and within 1.5 % from 1.7 V.
+It lies in the core, and every run of the 1 ms ramp stopped there before the change below: the sign-off runs of the new start-up at 0.670 ms (tt, VCC 2.21 V), 0.554 ms (slow_cold, 1.66 V) and 0.560 ms (fast_hot, 2.02 V), and the clean-clone run of 8a956df at 0.67 ms (tt). The bias is not involved: at tt, IB1, IB2 and IB3 are at 86 to 91 % of their final values at VCC 1.5 V and within 1.5 % from 1.7 V.
 
 A scratch copy of the tt deck with steps of at most 20 ns (the bench allows 2 us) runs through and shows the event. Up to VCC 1.45 V node 2 sits at VCC, because g2's tail (TAIL2 at VCC minus two VBE) has no headroom. At 1.50 V g2 turns on and node 2 falls to 0.135 V within 3 us, 0.7 V under node 1, so g2 saturates. The common-mode loop of node 2 cannot act: its sense pair xmn1a and xmn1b has its gates on TAIL2, and TAILCM stays at 0 V until VCC exceeds two VBE plus the pair's VGS and xmtc's saturation voltage, about 2.2 V at tt. Meanwhile the fixed load xmp1 and xmp2 carries only three quarters of g2's current, so nothing holds node 2 up. At VCC 2.21 V the loop wakes and node 2 jumps from 0.74 to 1.46 V in 0.5 us. The run with 2 us steps stops at either edge. Which corner stops is a matter of the step history: the clean-clone run gave 0 us at slow_cold with the cell before, while a scratch copy of the same deck and cell stopped at 0.807 ms. With the schematic core (cells/kq_core.spice in place of the extraction) the runs stop at 0.456, 0.807 and 0.560 ms.
 
-The proposed change, in kq_biquad, moves the sense gates from the emitters to the nodes: xmn1a and xmn1b on N1P and N1N, xmn2a and xmn2b on N2P and N2N. The loop then needs one VBE less supply, about 1.6 V at tt, near the 1.5 V where g2 turns on, and node 2 follows node 1 from there. Because the gates no longer see g3's lower VBE, xmn1a and xmn1b go from w 20 um (ng 4) to w 12 um (ng 2), so that node 2 sits as close to node 1 as before. In a scratch copy of the schematic core with this change and the cell as changed here:
+The change, in kq_biquad, moves the sense gates from the emitters to the nodes: xmn1a and xmn1b on N1P and N1N, xmn2a and xmn2b on N2P and N2N. The loop then needs one VBE less supply, about 1.6 V at tt, near the 1.5 V where g2 turns on, and node 2 follows node 1 from there. Because the gates no longer see g3's lower VBE, xmn1a and xmn1b go from w 20 um (ng 4) to w 12 um (ng 2), so that node 2 sits as close to node 1 as before. In a scratch copy of the schematic core with this change and the new start-up:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -89,7 +89,7 @@ The proposed change, in kq_biquad, moves the sense gates from the emitters to th
 | node 2 minus node 1 at the end, changed / as drawn | -3.3 / -4.8 mV | -3.4 / -3.7 mV | -3.6 / -5.3 mV |
 | 1 us ramp, settling, by the bench's 1 % rule with final values at 40 us | 7.39 us | 8.48 us | 5.38 us |
 
-The AC response, the common-mode loop's stability (cm2_step), noise and mismatch were not run with the change, and the layout and extraction of kq_core are untouched.
+The change was then drawn (note on the core floor plan) and run on its extraction with `signoff sim signoff/klobiquad.toml startup_1ms startup_1us cm2_step --corner tt,slow_cold,fast_hot --samples 0` (working tree of 2026-12-25): startup_1ms 0 us at all three corners, startup_1us 7.402, 8.499 and 5.396 us, and a node-2 common-mode overshoot of 0.056 to 1.87 %, against 0.045 to 3.18 % with the sense on the emitters in the clean-clone run of commit 8a956df.
 
 ## ngspice traps met while writing the tables
 

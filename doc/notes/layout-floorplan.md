@@ -13,7 +13,7 @@ The transistors and resistors sit in rows above the capacitor arrays. Each row i
 | g2 | eight devices as a cross-coupled pair of rows with end dummies, between the doublets' 414 groups |
 | diodes | sixteen devices as a cross-coupled pair of rows with end dummies |
 | node-2 loads | one row of pmosHV, the large mirrors drawn in two parts each, mirrored |
-| IB1 sinks | one row with the common-mode devices, the cascode bias resistor at the left end and the adder tail at the right |
+| IB1 sinks | one row with the common-mode devices, between the diodes and the node-2 loads, the cascode bias resistor at the left end and the adder tail at the right |
 | tail sinks | the I2 sinks in 71 fingers over three rows at one pitch, every row mirrored about the axis; each tail split alike between the outer rows, the reference xmb2 and the fixed-load sink on both sides of a three-finger part of g2 in the middle of the centre row, and the common-mode sink in the middle of the outer rows |
 | 2C1 | sixteen cmim units in a 4 x 4 checkerboard of its two anti-parallel halves, in the middle of the array |
 | C1 | the floating units in the outer columns, each mirrored to a unit of the other orientation; the grounded units of N2P on the left and of N2N on the right |
@@ -41,14 +41,14 @@ The script prints the centroid of every matched group, weighted by emitters (npn
 | diode loads | N1N | 8 | 0.000 | 205.848 | 0.000 | 0.000 |
 | gain pair | XD side | 6 | 0.000 | 45.767 | 0.000 | 0.000 |
 | gain pair | XC side | 6 | 0.000 | 45.767 | 0.000 | 0.000 |
-| I2 sinks | xmb2 | 2 | 0.000 | 296.800 | 0.000 | 0.000 |
-| I2 sinks | g1 half A | 6 | 0.000 | 296.800 | 0.000 | 0.000 |
-| I2 sinks | g1 half B | 6 | 0.000 | 296.800 | 0.000 | 0.000 |
-| I2 sinks | g2 | 7 | 0.000 | 296.800 | 0.000 | 0.000 |
-| I2 sinks | g3 half A | 6 | 0.000 | 296.800 | 0.000 | 0.000 |
-| I2 sinks | g3 half B | 6 | 0.000 | 296.800 | 0.000 | 0.000 |
-| I2 sinks | common mode | 2 | 0.000 | 296.800 | 0.000 | 0.000 |
-| I2 sinks | fixed load | 2 | 0.000 | 296.800 | 0.000 | 0.000 |
+| I2 sinks | xmb2 | 2 | 0.000 | 299.200 | 0.000 | 0.000 |
+| I2 sinks | g1 half A | 6 | 0.000 | 299.200 | 0.000 | 0.000 |
+| I2 sinks | g1 half B | 6 | 0.000 | 299.200 | 0.000 | 0.000 |
+| I2 sinks | g2 | 7 | 0.000 | 299.200 | 0.000 | 0.000 |
+| I2 sinks | g3 half A | 6 | 0.000 | 299.200 | 0.000 | 0.000 |
+| I2 sinks | g3 half B | 6 | 0.000 | 299.200 | 0.000 | 0.000 |
+| I2 sinks | common mode | 2 | 0.000 | 299.200 | 0.000 | 0.000 |
+| I2 sinks | fixed load | 2 | 0.000 | 299.200 | 0.000 | 0.000 |
 | cascodes | D side | 3 | -37.425 | 65.323 | 0.000 | 0.000 |
 | cascodes | C side | 3 | 37.425 | 65.323 | 74.850 | 0.000 |
 | rsil loads | RC1 | 5 | -3.220 | 24.470 | 0.000 | 0.000 |
@@ -57,25 +57,27 @@ The script prints the centroid of every matched group, weighted by emitters (npn
 | adder pair | F side | 1 | 12.475 | 85.333 | 24.950 | 0.000 |
 | adder followers | C side | 1 | -37.425 | 85.333 | 0.000 | 0.000 |
 | adder followers | D side | 1 | 37.425 | 85.333 | 74.850 | 0.000 |
-| node 2 loads | N2P | 3 | -63.295 | 229.675 | 0.000 | 0.000 |
-| node 2 loads | N2N | 3 | 61.295 | 229.675 | 124.589 | 0.000 |
-| 2C1 | N1P top | 8 | 0.000 | -111.700 | 0.000 | 0.000 |
-| 2C1 | N1N top | 8 | 0.000 | -111.700 | 0.000 | 0.000 |
-| C1 floating | N2P top | 3 | -28.500 | -93.200 | 0.000 | 0.000 |
-| C1 floating | N2N top | 3 | 28.500 | -93.200 | 57.000 | 0.000 |
-| C1 grounded | N2P | 4 | -59.850 | -194.950 | 0.000 | 0.000 |
-| C1 grounded | N2N | 4 | 59.850 | -194.950 | 119.700 | 0.000 |
+| node 2 loads | N2P | 3 | -63.295 | 249.235 | 0.000 | 0.000 |
+| node 2 loads | N2N | 3 | 61.295 | 249.235 | 124.589 | 0.000 |
+| 2C1 | N1P top | 8 | 0.000 | -111.450 | 0.000 | 0.000 |
+| 2C1 | N1N top | 8 | 0.000 | -111.450 | 0.000 | 0.000 |
+| C1 floating | N2P top | 3 | -28.417 | -93.000 | 0.000 | 0.000 |
+| C1 floating | N2N top | 3 | 28.417 | -93.000 | 56.833 | 0.000 |
+| C1 grounded | N2P | 4 | -59.675 | -194.475 | 0.000 | 0.000 |
+| C1 grounded | N2N | 4 | 59.675 | -194.475 | 119.350 | 0.000 |
 
 ## Size and wiring capacitance
 
-The drawn core measures 272.2 x 586.3 um (159,590 um², the figure kq_core.area_um2 of LVS in `signoff run signoff/kq_core.toml`, working tree of 2026-12-25, against the 160,000 um² of the row core_area). Magic's extraction of that layout by `make extract` (capacitance only, 4.37 pF of wiring in all) puts the following on the signal nets.
+The drawn core measures 271.5 x 588.1 um (159,670 um², the figure kq_core.area_um2 of LVS in `signoff run signoff/kq_core.toml`, working tree of 2026-12-25 with the common-mode sense gates on the nodes, against the 160,000 um² of the row core_area). Magic's extraction of that layout by `make extract` (capacitance only, 4.35 pF of wiring in all) puts the following on the signal nets.
 
 | Net | Wiring (fF) | To GND (fF) | To its twin (fF) |
 |---|---|---|---|
-| N1P, N1N | 906, 901 | 355, 392 | 254 |
-| N2P, N2N | 606, 627 | 231, 220 | 174 |
-| E, F | 182, 166 | 76, 36 | 44 |
+| N1P, N1N | 917, 911 | 357, 395 | 258 |
+| N2P, N2N | 616, 625 | 238, 237 | 175 |
+| E, F | 182, 170 | 76, 35 | 44 |
 | C, D | 61, 60 | 29, 15 | 14 |
+
+The sense pairs of the node-2 common-mode loop moved their gates from TAIL2, TAIL3A and TAIL3B to the nodes (note on bias failures). TAIL2 and the TAIL3 nets stayed in the channel of the sense row for the sinks beside it, so N1P, N1N, N2P and N2N came in as four new tracks there, and the core grew to 272.2 x 589.5 um, 160,462 um². The pmos row of the node-2 loads and the sense row were swapped, so that the sense row shares the channel of the diode loads, which already carries node 1 and node 2 (272.2 x 588.7 um). The gap between capacitor units was then cut from 1.4 to 1.3 um, which the kit's DRC decks accept, for the size above. The wiring on the signal nets moved by at most 11 fF.
 
 The layout of 2026-12-24, with single area-1 devices in the doublets, had 0.71 pF on each node-1 net, 0.45 and 0.46 pF on the node-2 nets, 56 and 55 fF on E and F, and 3.49 pF in all. The node-1, node-2, E and F nets now reach 132 doublet units over seven rows instead of 20 over four, and their tracks run in three channels across the doublet rows and in the channels of the g2 rows, which adds 0.19 pF to node 1 and 0.16 pF to node 2. A sixth doublet row for the eleventh units instead of the ends of the g2 rows made the core 162,054 um², over the row core_area.
 

@@ -28,7 +28,7 @@ The pair has three units per side at 52 uA each, with three cascode units per si
 
 ## Node 2 loads and common mode
 
-g2's larger current would have doubled the gain of the node 2 common-mode loop through the load mirror and lowered the pole on its gate line. The loads are therefore split. A fixed part (xmp1, xmp2) mirrors a 14.2 uA diode on TAILF 12 times, about three quarters of g2's current, and a part on GP (xmp1c, xmp2c) carries the rest under the loop's control. Any error of the fixed part only moves the controlled share, which has a range of twice its nominal current. The sense devices on g3's emitters are split over both doublet halves, whose emitter swings cancel. g3's units run at a third of g2's current density, so equal sense devices would set node 2 about 32 mV below node 1 and open g2's base-collector junction. The devices on g2's emitter are twice as wide, which offsets the loop by about 23 mV.
+g2's larger current would have doubled the gain of the node 2 common-mode loop through the load mirror and lowered the pole on its gate line. The loads are therefore split. A fixed part (xmp1, xmp2) mirrors a 14.2 uA diode on TAILF 12 times, about three quarters of g2's current, and a part on GP (xmp1c, xmp2c) carries the rest under the loop's control. Any error of the fixed part only moves the controlled share, which has a range of twice its nominal current. The sense devices first sat on g3's emitters, split over both doublet halves, and on g2's emitter, twice as wide to offset the 32 mV that g3's lower current density put between the two. They now sit on node 1 and node 2 themselves (note on bias failures), and the node-1 pair is 12 um wide against 10 um, which keeps node 2 within 4 mV of node 1.
 
 ## Results
 
