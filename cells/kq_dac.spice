@@ -7,26 +7,29 @@
 * reference is a wide-swing diode whose own cascode keeps its VDS equal to the outputs'.
 
 * reference, IB3 in
-xmref NREF IREF GND GND sg13_hv_nmos w=21u l=12u ng=21 as=4.14p ad=4.14p ps=30.28u pd=30.28u ; 21 fingers at 1.26 uA/um, gm/ID 4.0, VGS 1.10 V, VDSsat 0.40 V (hv_nmos.csv row 1045 at L 10)
-xcref IREF VCB NREF GND sg13_hv_nmos w=21u l=1u ng=21 as=4.14p ad=4.14p ps=30.28u pd=30.28u ; cascode finger w=1u l=1u, gm/ID 11.7, VGS 0.74 V (hv_nmos.csv row 694)
+* xlim passes IB3 in triode and saturates near twice it. A solver's shunt on the bias lines can
+* overdrive IB3 many times over, and ITAIL with it would latch the Q loop (note on bias convergence).
+xlim IREF VCC NIN GND sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; ceiling 39 uA at slow_cold, -40 C, 3.0 V and 71 uA at fast_hot, 85 C, 3.6 V, 1.7 to 2.2 times IB3
+xmref NREF NIN GND GND sg13_hv_nmos w=21u l=12u ng=21 as=4.14p ad=4.14p ps=30.28u pd=30.28u ; 21 fingers at 1.26 uA/um, gm/ID 4.0, VGS 1.10 V, VDSsat 0.40 V (hv_nmos.csv row 1045 at L 10)
+xcref NIN VCB NREF GND sg13_hv_nmos w=21u l=1u ng=21 as=4.14p ad=4.14p ps=30.28u pd=30.28u ; cascode finger w=1u l=1u, gm/ID 11.7, VGS 0.74 V (hv_nmos.csv row 694)
 
 * main current, 220 fingers
-xmmain NMAIN IREF GND GND sg13_hv_nmos w=220u l=12u ng=220 as=42.1p ad=41.8p ps=306.2u pd=303.6u ; 1/220 a step puts the corners' trim codes mid-span
+xmmain NMAIN NIN GND GND sg13_hv_nmos w=220u l=12u ng=220 as=42.1p ad=41.8p ps=306.2u pd=303.6u ; 1/220 a step puts the corners' trim codes mid-span
 xcmain ITAIL VCB NMAIN GND sg13_hv_nmos w=110u l=0.5u ng=110 as=21.2p ad=20.9p ps=154.4u pd=151.8u ; half-length fingers at the same W/L, halves the drain capacitance on ITAIL
 
 * cascode bias, 2 fingers of I_ref/21 through a pmos mirror
-xmsink NPB IREF GND GND sg13_hv_nmos w=2u l=12u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; 2.5 uA, two mirror fingers
+xmsink NPB NIN GND GND sg13_hv_nmos w=2u l=12u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; 2.5 uA, two mirror fingers
 xmpd NPB NPB VCC VCC sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gm/ID 4.2, VSG 1.11 V
 xmpm VCB NPB VCC VCC sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; copy of xmpd
 xmcb VCB VCB GND GND sg13_hv_nmos w=1u l=30u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gm/ID 2.1, VGS 1.59 V, mirror VDS 0.65 to 0.82 V over corners
 
 * trim sources, bit k is 2^k fingers of I_ref/21, 0.455 % of I3_0 each
-xm0 D0 IREF GND GND sg13_hv_nmos w=1u l=12u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit, 12 um2 for about 1 % sigma at gm/ID 4.4
-xm1 D1 IREF GND GND sg13_hv_nmos w=2u l=12u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; 2 units
-xm2 D2 IREF GND GND sg13_hv_nmos w=4u l=12u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; 4 units
-xm3 D3 IREF GND GND sg13_hv_nmos w=8u l=12u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u ; 8 units
-xm4 D4 IREF GND GND sg13_hv_nmos w=16u l=12u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u ; 16 units
-xm5 D5 IREF GND GND sg13_hv_nmos w=32u l=12u ng=32 as=6.38p ad=6.08p ps=46.76u pd=44.16u ; 32 units, msb
+xm0 D0 NIN GND GND sg13_hv_nmos w=1u l=12u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit, 12 um2 for about 1 % sigma at gm/ID 4.4
+xm1 D1 NIN GND GND sg13_hv_nmos w=2u l=12u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; 2 units
+xm2 D2 NIN GND GND sg13_hv_nmos w=4u l=12u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; 4 units
+xm3 D3 NIN GND GND sg13_hv_nmos w=8u l=12u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u ; 8 units
+xm4 D4 NIN GND GND sg13_hv_nmos w=16u l=12u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u ; 16 units
+xm5 D5 NIN GND GND sg13_hv_nmos w=32u l=12u ng=32 as=6.38p ad=6.08p ps=46.76u pd=44.16u ; 32 units, msb
 
 * trim cascodes, one w=1u l=1u finger per unit
 xc0 C0 VCB D0 GND sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gm/ID 15, VDSsat 0.14 V
@@ -77,7 +80,7 @@ xjn5 B5 NB5 GND GND sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u p
 xjp5 B5 NB5 VCC VCC sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the nmos
 
 * wire loads
-xwiref IREF GND cparasitic c=30f
+xwiref NIN GND cparasitic c=30f
 xwvcb VCB GND cparasitic c=20f
 xwtail ITAIL GND cparasitic c=20f
 xwc0 C0 GND cparasitic c=3f

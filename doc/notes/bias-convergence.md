@@ -1,12 +1,66 @@
 # Bias: operating point of the whole filter
 
+## Cause: the tail current follows an overdriven IB3
+
+ngspice reaches the operating point of the filter by dynamic gmin stepping, which starts with a large conductance from every node to ground and lowers it. With that conductance on the mirror and cascode lines of kq_bias (pg_q, pc_q, pg_f, pc_f), which carry a reference of only 1.7 and 0.33 uA, the lines are pulled down and every output is overdriven many times. kq_dac turns IB3 into ITAIL at 12 times, so the gain stage's tail and with it A_G and the loop gain of the Q enhancement rise far above their working values. At a loop gain above one the loop that sets the held Q can hold a latched solution, with g3 saturated and node 1 held apart by the gain stage and g1, whose tails are larger than g3's. As the shunt falls, IB3 comes back to its value, the latched branch ends and Newton must jump to the working branch. That latched state is the likely path but was not seen directly, since ngspice prints no intermediate solution of its gmin stepping. Where the jump fails, gmin stepping, source stepping and the transient operating point all fail, and ngspice reports trouble in g2 or g3 (xcore.x426, x241). Which point fails depends on the trim code and the mismatch sample in no regular way, because the jump lands on one side or the other by small differences.
+
+The overdrive, from scratch runs of kq_bias and kq_dac with the core's diode loads, tt, 27 C, 3.3 V, mismatch seed 3, 2 MHz range, at a fixed `rshunt` in place of the stepped conductance:
+
+| rshunt | V(sense_q) | V(sense_f) | V(IB1) | V(IB3) |
+|---|---|---|---|---|
+| 100 kohm | 0 | 0 | 1.97 V | 2.91 V |
+| 1 Mohm | 0.8 mV | 0 | 1.57 V | 2.61 V |
+| 10 Mohm | 77 mV | 228 mV | 1.11 V | 1.62 V |
+| 100 Mohm | 59 mV | 139 mV | 0.92 V | 1.26 V |
+| 1 Tohm (the sign-off's) | 54.8 mV | 54.2 mV | 0.886 V | 1.191 V |
+
+IB1 and IB3 run into the diodes xmb1 (w=10u l=2u) and xmref (21 fingers w=1u l=12u), so 2.9 V on IB3 is tens of times its 27 uA.
+
+The cause was found by replacing blocks with ideal stand-ins in scratch copies of the cells (extracted core of the working tree on commit a7c3f2a, schematic bias and DAC), each a plain `op` from zero with the sign-off's options, tt, 27 C, 3.3 V, code 34, 2 MHz range, the kit's mismatch for seeds 1 to 20:
+
+| Circuit | Points without an operating point |
+|---|---|
+| as drawn | 4 of 20 (seeds 2, 3, 12 and 18) |
+| kq_bias replaced by ideal sources (20.05, 2.735 and 27.2 uA) | 0 |
+| IB1 and IB3 ideal, the f core's IB2 as drawn | 0 |
+| IB2 ideal, the q core's IB1 and IB3 as drawn | 0 |
+| kq_dac replaced by a diode on IB3 and an ideal 329 uA ITAIL | 0 |
+| as above with ITAIL = 12.09 I(IB3), a controlled source | 2 |
+| as above with ITAIL limited to 490, 700 or 1000 uA | 0 in each |
+| the DAC's cascode line VCB held at 1.6 V | 3 |
+| the adder followers' bases on the common mode of C and D, which opens the Q loop at DC | 0 |
+
+A failing point at the trim point therefore needs the real bias and a tail current that follows IB3 without limit, and a ceiling on ITAIL at up to three times its value is enough. At tt, -40 C, 3.0 V, code 63, 20 MHz range (the point that failed in CI) the whole filter also ends with trouble in g2 (xcore.x426), and it converges with ideal IB1 and IB3, with ideal IB2 or with the ideal ceiling at 490 uA, but not with the Q loop opened, so there the loop is not the only way the overdrive harms (see the results below).
+
+## Fix: a ceiling on IB3 in kq_dac
+
+xlim, an sg13_hv_nmos of w=1u l=1u with its gate on VCC, is placed in series between the IREF pin and the reference. At the working current it is in triode, and since it is in series the whole of IB3 still reaches the reference, so the DAC's ratios, mismatch and temperature behaviour are as before. It saturates at 1.7 to 2.2 times IB3, which none of the working points run reaches and which holds ITAIL within about twice its value while the bias is overdriven:
+
+| Corner, temperature, supply | Ceiling of IB3 | IB3 at the working point |
+|---|---|---|
+| slow_cold, -40 C, 3.0 V | 39.0 uA | 23.4 uA |
+| tt, 27 C, 3.3 V | 54.8 uA | 27.2 uA |
+| fast_hot, 85 C, 3.6 V | 71.2 uA | 31.7 uA |
+
+The ceilings come from a scratch deck of kq_dac alone with the IREF pin held 0.4 V under VCC, and the working currents from a scratch `op` of the whole filter (code 32, 20 MHz range, no mismatch). The IREF pin now sits 0.17 to 0.35 V above the reference's gate, at 1.37 to 1.53 V over those points, the most at 3.0 V. At w=1u l=2u the ceiling at slow_cold, -40 C and 3.0 V fell to 22.3 uA, under the working current. A clamp of two npn13G2 diodes in series from IREF to ground was tried first: with Nx=1 it left the point at -40 C failing, and with Nx=10 it converged there but took 0.65 uA of IB3 at 27 C and 6 uA at 85 C (tt), which would move the held Q.
+
+### Results with xlim
+
+Trim point under mismatch: a plain `op` from zero of the whole filter (extracted core of the working tree on commit a7c3f2a, schematic bias and DAC with xlim), tt, 27 C, 3.3 V, the kit's mismatch for seeds 1 to 20, codes 30 to 40 and both ranges, the sign-off's options, one ngspice a point from a scratch script outside the repository. All 440 points converged by dynamic gmin stepping, in at most 9 s each, with V(sense_q) from 52.6 to 57.2 mV. Without xlim, the same deck failed at 4 of 20 seeds at code 34 on the 2 MHz range (seeds 2, 3, 12 and 18), and at seed 2 code 40, each failure taking 34 to 129 s. The full 440 points were not run without xlim.
+
+Sweep of `op_from_zero` (`taskset -c 2,3 signoff sim signoff/klobiquad.toml opsweep --corner tt --samples 0`, working tree): before the change 1 failure at tt (-40 C, 3.0 V, code 63, 20 MHz range, as in CI), with xlim 2 failures at tt, both at -40 C and 3.0 V on the 20 MHz range (codes 0 and 63), and the other 22 points converged with the same sense voltages as before. With xlim, `signoff sim signoff/klobiquad.toml opsweep --corner slow_cold,fast_hot --samples 0` gave 0 failures of 24 at each corner (5 min 24 s for both), as in CI before the change.
+
+`taskset -c 2,3 signoff sim signoff/klobiquad.toml dac --corner tt --samples 0` with xlim gave step_pct 0.45444 and span_pct 28.63 (0.45445 and 28.63 before, note on the DAC), tail_v 1.8993 V.
+
+The point at -40 C and 3.0 V on the 20 MHz range is therefore not cured by the ceiling. In scratch runs there it converged with ideal IB1 and IB3, with ideal IB2, with ITAIL = min(12.09 I(IB3), 490 uA) as a controlled source, and with two npn13G2 of Nx=10 as a clamp on IREF, but failed with xlim at l=1u or l=1.3u (ceilings of IB3 at that point 48.0 and 39.8 uA, about 1.8 and 1.5 times IB3), with an ideal fixed ITAIL of 329 uA, and with the Q loop opened at the adder followers. These outcomes do not single out one block, and this point remains open. The overdrive of every bias output under the solver's shunt, which the table above shows, is common to both symptoms, and a bias whose mirror lines are stiff against that shunt (a reference branch of some tens of microamperes, or a follower on each mirror line) is the next thing to try. It was not tried.
+
 ## Sweep of 2026-12-25, restructured cores
 
 Each delta-VBE core of kq_bias was redrawn so that no node is left without a diode or resistor to conduct (note on the bias design). `make opsweep` runs `signoff sim signoff/klobiquad.toml opsweep --corner tt,slow_cold,fast_hot --samples 0`, whose command bench benches/opsweep.py solves a plain `op` of the whole filter from zero in a fresh ngspice for each point: -40, 27 and 85 C, 3.0 and 3.6 V, trim codes 0 and 63, both ranges, at each of the three corners (72 points). It uses the sign-off's options (reltol=1e-4, method=gear, rshunt=1e12) and no nodesets, `.ic`, transient or temperature fallback. ngspice's own gmin and source stepping inside `op` count as converged, and its transient fallback counts as a failure. A point also fails when either core holds less than 0.8 or more than 1.2 times nf VT ln 8 across its resistor.
 
 Run on 2026-12-25 on this machine (ngspice 45, three of its eight cores), extracted core of the working tree on commit 1d8783f with this change to kq_bias, schematic bias and DAC: all 72 points converged by dynamic gmin stepping, `op_failures = 0` at each corner, and `make opsweep` took 2 min 21 s with the three corners side by side (after its rebuild of the layout and extraction). The restructured cores also converged at all 72 points with one npn13G2 against sixteen in each core, before the diodes were split, and with the split (seven against 128) before the IB2 cells were drawn as arrays.
 
-In the clean-clone CI run of commit 8a956df (doublet halves of eleven and twenty-two units, switched IB2 cells at 8.44 um, DAC at 1/220 a step), the same sweep failed at one point of 72: tt, -40 C, 3.0 V, code 63, 20 MHz range (`op_failures = 1` at tt, 0 at slow_cold and fast_hot). It was not traced, and the row op_from_zero stands in signoff/pending. Under mismatch, Newton also failed at the trim point of some AC bench samples (note on the spread under mismatch), which the sweep, run without mismatch, does not see.
+In the clean-clone CI run of commit 8a956df (doublet halves of eleven and twenty-two units, switched IB2 cells at 8.44 um, DAC at 1/220 a step), the same sweep failed at one point of 72: tt, -40 C, 3.0 V, code 63, 20 MHz range (`op_failures = 1` at tt, 0 at slow_cold and fast_hot). The row op_from_zero stands in signoff/pending. Its cause and the fix so far are in the first sections of this note. Under mismatch, Newton also failed at the trim point of some AC bench samples (note on the spread under mismatch), which the sweep, run without mismatch, does not see.
 
 ## Before the restructured cores
 

@@ -79,4 +79,4 @@ Where no value is given, ngspice stopped with "timestep too small" in the core's
 
 ## Operating point
 
-A plain `op` of the whole filter from zero converges at every point of the 72-point sweep (note on bias convergence), run by `make opsweep`.
+A plain `op` of the whole filter from zero, run by `make opsweep` over 72 points, fails at tt, -40 C and 3.0 V on the 20 MHz range and converges elsewhere. Under the solver's shunt every output of both cores is overdriven many times, which the note on bias convergence traces and which the ceiling in kq_dac bounds for IB3 only.
