@@ -331,20 +331,23 @@ taken and the row, test or run that covers it.
        none at most points once its diodes were split.
      - serious
      - Both delta-VBE cores redrawn without the collector clamp, every node
-       on a diode or resistor, a start-up for each core. make opsweep
-       converged at all 72 points before the last core changes, and at 71
-       in the CI run of 8a956df (tt, -40 C, 3.0 V, code 63, 20 MHz range
-       failed). Start-up from 1 us and 1 ms ramps is still missed.
-     - The project's own op_from_zero, startup_1us and startup_1ms, all
-       three in signoff/pending.
+       on a diode or resistor, a start-up for each core. The start-ups' long
+       pmos stacks, whose inner nodes ngspice drove to -16 V on a 1 us
+       ramp, became a diode-fed weak source, and the kicks feed the left
+       collector nodes. kq_dac limits IB3 to about twice its value, so
+       gmin stepping's overdrive of the bias cannot latch the Q loop. The
+       node-2 common-mode loop senses the nodes, so node 2 no longer falls
+       under node 1 on a slow ramp. make opsweep converged at all 72 points
+       on the redrawn core.
+     - The project's own op_from_zero, startup_1us and startup_1ms.
    * - R33
      - The held Q at slow_cold on the 2 MHz range reached 12.65, and Q0
        fell with temperature unexplained.
      - minor
      - Traced to the gain pair's base loading of node 1, whose beta falls
        from about 780 to 300 over -40 to 85 C with hbt_wcs. Not cancelled.
-       The held Q lies within 8.54 to 11.77 at the three corners with the
-       new bias.
+       The held Q lies within 8.54 to 11.77 at the three corners and 8.26
+       to 11.77 at the five crossings with the new bias and trim span.
      - q_held_2m and q_held_20m; held_q_slope in signoff/pending; note on
        held Q over temperature.
    * - R34
@@ -363,8 +366,9 @@ taken and the row, test or run that covers it.
        mismatch the ratio still spreads from 9.875 to 10.147 in five
        samples. The spread comes from the core's I2 sinks, chiefly the
        reference diode xmb2 (0.65 % rms of 0.75 %); sinks of 24 by 8 um
-       fingers halve it on the schematic and are proposed for the drawn
-       core, and one sample of five still reaches 10.104 with them.
+       fingers halve it on the schematic, but they add about 10,000 um2 to
+       a core that leaves 330 um2 under the row core_area, and one sample
+       of five still reaches 10.104 with them. Not drawn.
      - range_ratio and the project's own range_ratio_mc (in
        signoff/pending).
    * - R36

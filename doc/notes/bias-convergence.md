@@ -52,7 +52,11 @@ Sweep of `op_from_zero` (`taskset -c 2,3 signoff sim signoff/klobiquad.toml opsw
 
 `taskset -c 2,3 signoff sim signoff/klobiquad.toml dac --corner tt --samples 0` with xlim gave step_pct 0.45444 and span_pct 28.63 (0.45445 and 28.63 before, note on the DAC), tail_v 1.8993 V.
 
-The point at -40 C and 3.0 V on the 20 MHz range is therefore not cured by the ceiling. In scratch runs there it converged with ideal IB1 and IB3, with ideal IB2, with ITAIL = min(12.09 I(IB3), 490 uA) as a controlled source, and with two npn13G2 of Nx=10 as a clamp on IREF, but failed with xlim at l=1u or l=1.3u (ceilings of IB3 at that point 48.0 and 39.8 uA, about 1.8 and 1.5 times IB3), with an ideal fixed ITAIL of 329 uA, and with the Q loop opened at the adder followers. These outcomes do not single out one block, and this point remains open. The overdrive of every bias output under the solver's shunt, which the table above shows, is common to both symptoms, and a bias whose mirror lines are stiff against that shunt (a reference branch of some tens of microamperes, or a follower on each mirror line) is the next thing to try. It was not tried.
+The point at -40 C and 3.0 V on the 20 MHz range is therefore not cured by the ceiling. In scratch runs there it converged with ideal IB1 and IB3, with ideal IB2, with ITAIL = min(12.09 I(IB3), 490 uA) as a controlled source, and with two npn13G2 of Nx=10 as a clamp on IREF, but failed with xlim at l=1u or l=1.3u (ceilings of IB3 at that point 48.0 and 39.8 uA, about 1.8 and 1.5 times IB3), with an ideal fixed ITAIL of 329 uA, and with the Q loop opened at the adder followers. These outcomes do not single out one block. The overdrive of every bias output under the solver's shunt, which the table above shows, is common to both symptoms.
+
+### Sweep on the redrawn core
+
+With xlim, the new start-up of kq_bias (note on bias failures) and the node-2 common-mode loop sensing the nodes (note on the core floor plan), `signoff sim signoff/klobiquad.toml opsweep --corner tt,slow_cold,fast_hot --samples 0` gave 0 failures at every one of the 72 points (cells of commit 97c1860, extracted core, 2026-12-25). The point at tt, -40 C, 3.0 V on the 20 MHz range converges with these changes together. Which of the two later changes cured it was not isolated.
 
 ## Sweep of 2026-12-25, restructured cores
 
