@@ -313,18 +313,19 @@ taken and the row, test or run that covers it.
      - Each doublet half is eleven Nx = 1 area-1 units against twenty-two
        Nx = 2 area-4 units, and each bias core seven npn13G2 against 128.
        The trim DAC steps by 1/220 of I3_0, so the corners trim at codes 28
-       to 39. make mismatch gave 0.0365 (tt) and 0.0345 (slow_cold) rms in
-       1/Q at code 32 on the 2 MHz range.
+       to 39. make mismatch (20 samples at each of the three corners, both
+       ranges) gave 0.033 to 0.034 rms in 1/Q at code 32, and every sample
+       trimmed into 8.5 to 11.5 at codes 15 to 51.
      - q_trim_2m_mc, q_trim_20m_mc and the project's own q_held_2m_mc and
-       q_held_20m_mc; make mismatch (note on the spread under mismatch, run
-       stopped before the 20 MHz range and most of fast_hot).
+       q_held_20m_mc; make mismatch (note on the spread under mismatch).
    * - R31
      - f0 under mismatch scattered by 6.1 % rms, with 3.2 % of margin at
        the slow corner.
      - serious
-     - The f core and g3 split as in R30. f0 now scatters by 2.3 to 2.4 %
-       rms, short of the 2 % aimed at, and a slow part at -40 C can fall
-       under 1.5 MHz (1.488 MHz in one of 20 samples at slow_cold).
+     - The f core and g3 split as in R30. f0 now scatters by 2.1 to 2.8 %
+       rms over the three corners and both ranges, over the 2 % aimed at,
+       the rest being chiefly the core's I2 reference diode (R35). The
+       slowest of 20 samples at slow_cold lies at 1.515 MHz.
      - The project's own f0_2m_mc and f0_20m_mc at tt; make mismatch.
    * - R32
      - The bias had no Newton solution from zero at -40 C and 3.0 V, and

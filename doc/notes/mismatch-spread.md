@@ -48,6 +48,21 @@ Every sample that finished trimmed to a Q of 9.26 to 9.72, and no code reached 0
 
 Samples 6, 18 and 19 at tt on the 2 MHz range did not finish: Newton found no operating point at the trim point (27 C, 3.3 V), and ngspice gave no answer within the bench's 600 s during the next solve. The same happened at single points of other samples, which the benches' fallbacks then solved. The sweep of make opsweep is run without mismatch, and it converges at every point.
 
+## Whole run on the redrawn core
+
+`make mismatch` ran whole on the cells of commit 97c1860 (the node-2 common-mode loop sensing the nodes, the new start-up of kq_bias, the ceiling on IB3 in kq_dac), extracted core with the schematic bias and DAC, on all eight cores, on 2026-12-25. It took 25 min 5 s (176 CPU minutes) and exited 0. All 120 samples finished and trimmed, and build/mismatch/summary.md gave the tables below. rms is taken about the mean of the 20 samples, and f0 is taken at the corner's own temperature and supply with the trimmed code held.
+
+| Range | Corner | 1/Q at code 32: mean, rms, least, greatest | f0 mean, rms, least, greatest | Codes, mean and rms | Codes, least and greatest | Misses |
+|---|---|---|---|---|---|---|
+| 2 MHz | tt | 0.0940, 0.0344, 0.0414, 0.1738 | 1.8969 MHz, 2.59 %, -3.32 %, +6.34 % | 30.1, 6.7 | 20, 46 | none |
+| 2 MHz | slow_cold | 0.1200, 0.0343, 0.0666, 0.1992 | 1.5712 MHz, 2.79 %, -3.59 %, +6.68 % | 35.0, 6.8 | 25, 51 | none |
+| 2 MHz | fast_hot | 0.0780, 0.0344, 0.0263, 0.1582 | 2.3247 MHz, 2.47 %, -3.17 %, +6.13 % | 27.1, 6.6 | 17, 43 | none |
+| 20 MHz | tt | 0.0706, 0.0329, 0.0213, 0.1474 | 19.014 MHz, 2.18 %, -2.98 %, +5.66 % | 25.4, 6.4 | 16, 41 | none |
+| 20 MHz | slow_cold | 0.0802, 0.0327, 0.0312, 0.1566 | 15.884 MHz, 2.25 %, -3.18 %, +5.86 % | 27.2, 6.3 | 18, 42 | none |
+| 20 MHz | fast_hot | 0.0648, 0.0329, 0.0169, 0.1418 | 23.116 MHz, 2.14 %, -2.86 %, +5.52 % | 24.3, 6.2 | 15, 39 | none |
+
+Every sample trimmed into 8.5 to 11.5, and no code reached 0 or 63, the nearest being 15 and 51, so the trim span holds the spread with 12 codes to spare. The rms change of 1/Q at a held code is 0.033 to 0.034 at every corner and range, under the 0.035 aimed at. f0 scatters by 2.1 to 2.8 % rms, over the 2 % aimed at, the 2 MHz range more than the 20 MHz range (the I2 reference diode, section below). The slowest sample at slow_cold lies at 1.515 MHz, 1 % over the 1.5 MHz limit of the centre-frequency rows, which are judged without mismatch, and the fastest at fast_hot at 2.467 MHz and 24.39 MHz, 1.3 and 2.4 % under 2.5 and 25 MHz. Newton from zero failed at none of the trim points (27 C, 3.3 V). It failed 26 times at the held point of 17 samples at fast_hot (85 C, 3.6 V), where another shunt or the sweep of temperature from 27 C (12 times) solved each point, and the supply ramp was never needed. The previous run on commit fdc3973, below, had three samples that never finished.
+
 ## Range ratio under mismatch
 
 The range ratio is the centre frequency of the 20 MHz range over that of the 2 MHz range, each with its own trimmed code (found at 27 C and 3.3 V) held at the run's temperature and supply. Both the func bench and the 20 MHz AC bench take each range's f0 from Filterbench.trim_and_hold and the ratio from measure.ranges.range_ratio, so the two figures share one definition. At the trim point trim_and_hold returns the search's own response to the trimmed code rather than running the same AC analysis again. At 27 C and 3.3 V the 20 MHz AC bench trims the 2 MHz range as well and prints the ratio, and the row range_ratio_mc shares the samples of q_trim_20m_mc instead of running the func bench (65 to 80 s at tt, two trims, two AC runs and two transients) for each sample. The extra trim adds six AC runs, 16 to 20 s, to each ac_20m run at tt. In the five-sample run each sample's 2 MHz trim inside mismatch_20m found the code and f0 of the same sample in mismatch_2m, so the mismatch draws of a seed are the same in both benches.
