@@ -323,9 +323,10 @@ taken and the row, test or run that covers it.
        the slow corner.
      - serious
      - The f core and g3 split as in R30. f0 now scatters by 2.1 to 2.8 %
-       rms over the three corners and both ranges, over the 2 % aimed at,
-       the rest being chiefly the core's I2 reference diode (R35). The
-       slowest of 20 samples at slow_cold lies at 1.515 MHz.
+       rms over the three corners and both ranges, over the 2 % aimed at.
+       On the schematic core the f core of kq_bias gives 1.9 to 2.0 %, the
+       I2 sinks 1.1 % (2 MHz) and 0.4 % (20 MHz) and g3 0.7 %. The slowest
+       of 20 samples at slow_cold lies at 1.515 MHz.
      - The project's own f0_2m_mc and f0_20m_mc at tt; make mismatch.
    * - R32
      - The bias had no Newton solution from zero at -40 C and 3.0 V, and

@@ -61,7 +61,7 @@ Samples 6, 18 and 19 at tt on the 2 MHz range did not finish: Newton found no op
 | 20 MHz | slow_cold | 0.0802, 0.0327, 0.0312, 0.1566 | 15.884 MHz, 2.25 %, -3.18 %, +5.86 % | 27.2, 6.3 | 18, 42 | none |
 | 20 MHz | fast_hot | 0.0648, 0.0329, 0.0169, 0.1418 | 23.116 MHz, 2.14 %, -2.86 %, +5.52 % | 24.3, 6.2 | 15, 39 | none |
 
-Every sample trimmed into 8.5 to 11.5, and no code reached 0 or 63, the nearest being 15 and 51, so the trim span holds the spread with 12 codes to spare. The rms change of 1/Q at a held code is 0.033 to 0.034 at every corner and range, under the 0.035 aimed at. f0 scatters by 2.1 to 2.8 % rms, over the 2 % aimed at, the 2 MHz range more than the 20 MHz range (the I2 reference diode, section below). The slowest sample at slow_cold lies at 1.515 MHz, 1 % over the 1.5 MHz limit of the centre-frequency rows, which are judged without mismatch, and the fastest at fast_hot at 2.467 MHz and 24.39 MHz, 1.3 and 2.4 % under 2.5 and 25 MHz. Newton from zero failed at none of the trim points (27 C, 3.3 V). It failed 26 times at the held point of 17 samples at fast_hot (85 C, 3.6 V), where another shunt or the sweep of temperature from 27 C (12 times) solved each point, and the supply ramp was never needed. The previous run on commit fdc3973, below, had three samples that never finished.
+Every sample trimmed into 8.5 to 11.5, and no code reached 0 or 63, the nearest being 15 and 51, so the trim span holds the spread with 12 codes to spare. The rms change of 1/Q at a held code is 0.033 to 0.034 at every corner and range, under the 0.035 aimed at. f0 scatters by 2.1 to 2.8 % rms, over the 2 % aimed at. The attribution on the schematic core in the section on the range ratio puts 1.9 to 2.0 % of it on the f core of kq_bias, 0.7 % on g3, and 1.1 % on the 2 MHz range and 0.4 % on the 20 MHz range on the core's I2 sinks, which is why the 2 MHz range scatters more. The slowest sample at slow_cold lies at 1.515 MHz, 1 % over the 1.5 MHz limit of the centre-frequency rows, which are judged without mismatch, and the fastest at fast_hot at 2.467 MHz and 24.39 MHz, 1.3 and 2.4 % under 2.5 and 25 MHz. Newton from zero failed at none of the trim points (27 C, 3.3 V). It failed 26 times at the held point of 17 samples at fast_hot (85 C, 3.6 V), where another shunt or the sweep of temperature from 27 C (12 times) solved each point, and the supply ramp was never needed. The previous run on commit fdc3973, below, had three samples that never finished.
 
 ## Range ratio under mismatch
 
