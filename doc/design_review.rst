@@ -370,9 +370,11 @@ taken and the row, test or run that covers it.
        reference diode xmb2 (0.65 % rms of 0.75 %); sinks of 24 by 8 um
        fingers halve it on the schematic, but they add about 10,000 um2 to
        a core that leaves 330 um2 under the row core_area, and one sample
-       of five still reaches 10.104 with them. Not drawn.
-     - range_ratio and the project's own range_ratio_mc (in
-       signoff/pending).
+       of five still reaches 10.104 with them. Not drawn. On the redrawn
+       core the five CI samples lie within 9.963 to 10.059, while 2 of 20
+       samples of make mismatch at tt exceed 10.1.
+     - range_ratio and the project's own range_ratio_mc; make mismatch;
+       range_ratio_spread in signoff/pending.
    * - R36
      - No bench measured the output common mode.
      - minor

@@ -100,6 +100,10 @@ At tt the five sign-off samples gave 9.875, 9.989, 10.001, 10.022 and 10.147 (`s
 
 The I2 sinks alone account for the spread. Over seeds 1 to 24 they gave 0.59 %, and 0.58 % with the f core's mismatch kept as well, seed by seed within 0.08 %, so the two do not interact. With the whole bias and DAC kept as well the figure was 0.59 %, and with the doublets, g2 and the diode loads 0.33 % (18 of 24 converged, on other draws). Their reference diode xmb2 carries most of it. Every bipolar group cancels in the ratio, because a doublet's or a pair's gm at balance is its current over VT times a ratio of areas, whatever the current. An sg13_hv_nmos mirror does not cancel. A threshold error dVT moves the output's current by gm/ID times dVT, and xmb2 (two fingers of 12 by 4 um, sigma of VT 7 mV um over the root of 96 um2, 0.71 mV) runs at gm/ID near 6 at 26.5 uA on the 20 MHz range and near 14 at 2.65 uA on the 2 MHz range (hv_nmos.csv, between its L 2 and L 5 rows at 27 C). One sigma of xmb2 alone therefore moves every I2 tail by about 1.0 % on the 2 MHz range and 0.4 % on the 20 MHz range, and the ratio by the difference, as the table shows. The switched IB2 cells (0.09 %, note on bias mismatch) and every other device together (0.12 %) are small against it.
 
+### On the redrawn core
+
+The cells changed after the runs above (the start-up of kq_bias, the ceiling on IB3 in kq_dac, the node-2 common-mode loop sensing the nodes), which also moves the draws that a seed gives each instance. In the clean-clone CI run of commit d2455b1 the five samples of range_ratio_mc gave 10.059, 10.034, 9.963, 10.037 and 10.036, inside 9.9 to 10.1, so that row is met and left signoff/pending. The 20 samples at tt of `make mismatch` on the same cells (section above) spread by 0.65 % rms about a mean of 10.025, from 9.912 to 10.153, and two of them lie over 10.1 (samples 7 and 18, 10.153 and 10.151). The spread is as large as before and its cause is unchanged, so it stays in signoff/pending as an open row of the project's own.
+
 ### Proposed change to the I2 sinks
 
 The fix lies in the drawn core, so it is proposed here and was not made. Every device of the I2 group (xmb2, xmt1a, xmt1b, xmt2, xmt3a, xmt3b, xmtc, xmtf) would be drawn with each finger 24 um wide and 8 um long instead of 12 by 4 um, with the same number of fingers, and as, ad, ps and pd doubled. The density and gm/ID stay as they are and the area grows fourfold, so sigma of VT halves, and the group grows from about 3,400 to 13,400 um2, some 6 % of the core's 159,590 um2. The change was run on scratch copies of the schematic core with the method above, seeds 1 to 36 for the sinks alone and 1 to 24 for every device, against the same draws as the core as drawn.
