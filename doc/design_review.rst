@@ -388,5 +388,6 @@ taken and the row, test or run that covers it.
      - minor
      - Constants in measure/ranges.py, one reader in measure/netlist.py
        that stops on a repeated subcircuit, paths from the repository root,
-       one line a device group in the operating-point note.
+       one line a device group in the operating-point note, rerun on the
+       split core at slow_cold and fast_hot.
      - The tests of the reader and of the benches run from another folder.
