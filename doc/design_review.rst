@@ -391,3 +391,24 @@ taken and the row, test or run that covers it.
        one line a device group in the operating-point note, rerun on the
        split core at slow_cold and fast_hot.
      - The tests of the reader and of the benches run from another folder.
+
+Faults found in later runs
+--------------------------
+
+Later runs outside CI found these faults in the landed design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A differential DC input lowers Q, and a large one removes the
+       bandpass. The ports table did not exclude it.
+     - minor
+     - Ports tables and operating conditions ask for none.
+     - README and the datasheet.

@@ -79,7 +79,7 @@ The trim code and the range are static pins, so the IP has no clocked logic, and
 | Pin | Direction | Function |
 |---|---|---|
 | VCC, GND | supply | 3.0 to 3.6 V |
-| INP, INN | input | differential, DC coupled, common mode VCC - 1.25 V to VCC - 0.70 V, from 1 kohm per side |
+| INP, INN | input | differential, DC coupled with no differential DC level, common mode VCC - 1.25 V to VCC - 0.70 V, from 1 kohm per side |
 | OUTP, OUTN | output | differential, common mode VCC - 1.0 V to VCC - 0.73 V, into 20 kohm differential and 1 pF per side |
 | RANGE | input | 0 for 2 MHz, 1 for 20 MHz, CMOS levels to VCC |
 | QTRIM0 to QTRIM5 | input | Q trim code, binary, QTRIM0 the least significant bit |

@@ -9,7 +9,7 @@ Each figure names its source. "Extracted" figures come from `signoff run signoff
 | Pin | Direction | Function |
 |---|---|---|
 | VCC, GND | supply | 3.0 to 3.6 V |
-| INP, INN | input | differential, DC coupled, common mode VCC - 1.25 V to VCC - 0.70 V, from 1 kohm per side |
+| INP, INN | input | differential, DC coupled with no differential DC level, common mode VCC - 1.25 V to VCC - 0.70 V, from 1 kohm per side |
 | OUTP, OUTN | output | differential, common mode VCC - 1.0 V to VCC - 0.73 V, into 20 kohm differential and 1 pF per side |
 | RANGE | input | 0 for 2 MHz, 1 for 20 MHz, CMOS levels to VCC |
 | QTRIM0 to QTRIM5 | input | Q trim code, binary, QTRIM0 the least significant bit |
@@ -23,6 +23,7 @@ RANGE and the trim code are static pins. The IP holds no clocked logic.
 | supply VCC | 3.0 to 3.6 V |
 | temperature | -40 to 85 C |
 | source | 1 kohm per side |
+| differential DC input | none. Every figure is taken at zero differential DC input, but for the step response rows, whose input steps by at most 0.5 mV. A differential DC level lowers Q, and a large one removes the bandpass, so a source with a DC offset is AC coupled. |
 | output load | 20 kohm differential returned to the output common mode, 1 pF per side |
 | corners | tt (3.3 V, 27 C), slow_cold (ss, wcs passives and HBT, 3.0 V, -40 C), fast_hot (ff, bcs passives and HBT, 3.6 V, 85 C) |
 
