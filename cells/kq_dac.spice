@@ -7,9 +7,10 @@
 * reference is a wide-swing diode whose own cascode keeps its VDS equal to the outputs'.
 
 * reference, IB3 in
-* xlim passes IB3 in triode and saturates near twice it. A solver's shunt on the bias lines can
+* xlim passes IB3 in triode and saturates above it. A solver's shunt on the bias lines can
 * overdrive IB3 many times over, and ITAIL with it would latch the Q loop (note on bias convergence).
-xlim IREF VCC NIN GND sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; ceiling 39 uA at slow_cold, -40 C, 3.0 V and 71 uA at fast_hot, 85 C, 3.6 V, 1.7 to 2.2 times IB3
+* The ceiling is least at ss, 3.0 V and 85 C, where best-case rsil gives the most IB3.
+xlim IREF VCC NIN GND sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; ceiling 1.20 times IB3 at ss, bcs, 85 C, 3.0 V (37.9 uA) up to 6.1 times at ff, wcs, -40 C, 3.6 V; 0.28 V across it at most
 xmref NREF NIN GND GND sg13_hv_nmos w=21u l=12u ng=21 as=4.14p ad=4.14p ps=30.28u pd=30.28u ; 21 fingers at 1.26 uA/um, gm/ID 4.0, VGS 1.10 V, VDSsat 0.40 V (hv_nmos.csv row 1045 at L 10)
 xcref NIN VCB NREF GND sg13_hv_nmos w=21u l=1u ng=21 as=4.14p ad=4.14p ps=30.28u pd=30.28u ; cascode finger w=1u l=1u, gm/ID 11.7, VGS 0.74 V (hv_nmos.csv row 694)
 
