@@ -412,3 +412,9 @@ Later runs outside CI found these faults in the landed design.
      - minor
      - Ports tables and operating conditions ask for none.
      - README and the datasheet.
+   * - D2
+     - At ss MOS with bcs passives, 85 C and 3.0 V, the DAC's limiter
+       clipped IB3 and held Q fell to 4.3.
+     - serious
+     - xlim widened to w=2u, ceiling 1.2 to 6.1 times IB3.
+     - Own rows q_held_2m_ss_bcs_hot, q_held_20m_ss_bcs_hot; make crossings.

@@ -34,19 +34,24 @@ A failing point at the trim point therefore needs the real bias and a tail curre
 
 ## Fix: a ceiling on IB3 in kq_dac
 
-xlim, an sg13_hv_nmos of w=1u l=1u with its gate on VCC, is placed in series between the IREF pin and the reference. At the working current it is in triode, and since it is in series the whole of IB3 still reaches the reference, so the DAC's ratios, mismatch and temperature behaviour are as before. It saturates at 1.7 to 2.2 times IB3, which none of the working points run reaches and which holds ITAIL within about twice its value while the bias is overdriven:
+xlim, an sg13_hv_nmos of w=2u l=1u with its gate on VCC, is placed in series between the IREF pin and the reference. At the working current it is in triode, and since it is in series the whole of IB3 still reaches the reference, so the DAC's ratios, mismatch and temperature behaviour are as before. Its ceiling is least where its gate drive is least and IB3 is largest (ss MOS, best-case rsil, 85 C, 3.0 V) and greatest at ff MOS, -40 C and 3.6 V:
 
-| Corner, temperature, supply | Ceiling of IB3 | IB3 at the working point |
-|---|---|---|
-| slow_cold, -40 C, 3.0 V | 39.0 uA | 23.4 uA |
-| tt, 27 C, 3.3 V | 54.8 uA | 27.2 uA |
-| fast_hot, 85 C, 3.6 V | 71.2 uA | 31.7 uA |
+| MOS, passives and HBT, temperature, supply | Ceiling of IB3 | IB3 | Ceiling over IB3 | Across xlim |
+|---|---|---|---|---|
+| ss, bcs, 85 C, 3.0 V (crossing ss_bcs_hot) | 37.9 uA | 31.6 uA | 1.20 | 0.28 V |
+| ss, wcs, -40 C, 3.0 V (slow_cold) | 47.2 uA | 23.4 uA | 2.01 | 0.08 V |
+| tt, typical, 27 C, 3.3 V (tt) | 72.5 uA | 27.2 uA | 2.66 | 0.08 V |
+| ff, bcs, 85 C, 3.6 V (fast_hot) | 97.6 uA | 31.7 uA | 3.08 | 0.09 V |
+| ff, bcs, -40 C, 3.6 V | 142.7 uA | 30.0 uA | 4.75 | 0.05 V |
+| ff, wcs, -40 C, 3.6 V (crossing ff_wcs_cold) | 142.7 uA | 23.5 uA | 6.09 | 0.04 V |
 
-The ceilings come from a scratch deck of kq_dac alone with the IREF pin held 0.4 V under VCC, and the working currents from a scratch `op` of the whole filter (code 32, 20 MHz range, no mismatch). The IREF pin now sits 0.17 to 0.35 V above the reference's gate, at 1.37 to 1.53 V over those points, the most at 3.0 V. At w=1u l=2u the ceiling at slow_cold, -40 C and 3.0 V fell to 22.3 uA, under the working current. A clamp of two npn13G2 diodes in series from IREF to ground was tried first: with Nx=1 it left the point at -40 C failing, and with Nx=10 it converged there but took 0.65 uA of IB3 at 27 C and 6 uA at 85 C (tt), which would move the held Q.
+Over all 81 combinations of MOS (tt, ss, ff), passives and HBT (typical, bcs, wcs), temperature (-40, 27, 85 C) and supply (3.0, 3.3, 3.6 V) the ceiling lies 1.20 to 6.09 times above IB3 and at most 0.28 V falls across xlim. IB3 at 3.0 V lies 0.022 to 0.029 % under its value at 3.3 V at every combination, so the bias output stays in saturation. The IREF pin sits at 1.13 to 1.60 V and the reference's gate at 1.09 to 1.32 V. These figures come from a scratch deck outside the repository, on the present cells: kq_bias and kq_dac alone, IB1 and IB2 into the dac bench's core loads, ITAIL held at VCC - 1.45 V, RANGE high, no mismatch, one `op` a point with the sign-off's options, IB3 measured by a 0 V source between the blocks and the ceiling with the IREF pin held 0.4 V under VCC. The same deck with xlim at w=1u reproduces the ceilings that that size was chosen from (39.0, 54.8 and 71.2 uA at slow_cold, tt and fast_hot).
 
-### Results with xlim
+A longer limiter, w=1u l=2u, put the ceiling under IB3 already at slow_cold. A clamp of two npn13G2 diodes in series from IREF to ground was tried first: with Nx=1 it left the point at -40 C failing, and with Nx=10 it converged there but took 0.65 uA of IB3 at 27 C and 6 uA at 85 C (tt), which would move the held Q.
 
-Trim point under mismatch: a plain `op` from zero of the whole filter (extracted core of the working tree on commit a7c3f2a, schematic bias and DAC with xlim), tt, 27 C, 3.3 V, the kit's mismatch for seeds 1 to 20, codes 30 to 40 and both ranges, the sign-off's options, one ngspice a point from a scratch script outside the repository. All 440 points converged by dynamic gmin stepping, in at most 9 s each, with V(sense_q) from 52.6 to 57.2 mV. Without xlim, the same deck failed at 4 of 20 seeds at code 34 on the 2 MHz range (seeds 2, 3, 12 and 18), and at seed 2 code 40, each failure taking 34 to 129 s. The full 440 points were not run without xlim.
+### Results with xlim at w=1u
+
+xlim was first drawn at w=1u l=1u, and the runs of this section and the next used that size. Trim point under mismatch: a plain `op` from zero of the whole filter (extracted core of the working tree on commit a7c3f2a, schematic bias and DAC with xlim), tt, 27 C, 3.3 V, the kit's mismatch for seeds 1 to 20, codes 30 to 40 and both ranges, the sign-off's options, one ngspice a point from a scratch script outside the repository. All 440 points converged by dynamic gmin stepping, in at most 9 s each, with V(sense_q) from 52.6 to 57.2 mV. Without xlim, the same deck failed at 4 of 20 seeds at code 34 on the 2 MHz range (seeds 2, 3, 12 and 18), and at seed 2 code 40, each failure taking 34 to 129 s. The full 440 points were not run without xlim.
 
 Sweep of `op_from_zero` (`taskset -c 2,3 signoff sim signoff/klobiquad.toml opsweep --corner tt --samples 0`, working tree): before the change 1 failure at tt (-40 C, 3.0 V, code 63, 20 MHz range, as in CI), with xlim 2 failures at tt, both at -40 C and 3.0 V on the 20 MHz range (codes 0 and 63), and the other 22 points converged with the same sense voltages as before. With xlim, `signoff sim signoff/klobiquad.toml opsweep --corner slow_cold,fast_hot --samples 0` gave 0 failures of 24 at each corner (5 min 24 s for both), as in CI before the change.
 
