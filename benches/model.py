@@ -19,6 +19,8 @@ from model.figures import evaluate, worse  # noqa: E402
 INNER_NETS = ("n1p", "n1n", "n2p", "n2n", "e", "f", "c", "d")
 PINS = ("inp", "inn", "outp", "outn")
 BIAS_NETS = ("ib1", "ib2", "ib3")
+# nets of the open core testbench that start from the whole filter's own voltage
+START_NETS = ("itail",)
 OPEN_CELL = "kq_core_open"
 # the biquad's inputs move from the adder's outputs to held nets
 HELD_INPUTS = ("EH", "FH")
@@ -222,6 +224,9 @@ def write_block_deck(run, range_name, held):
         # bias outputs held at the whole filter's own voltages, which give every mirror its
         # current there without kq_bias in the deck
         *(f"vh{net} {net} 0 dc {held[net]:.9g}" for net in BIAS_NETS),
+        # From zero, gmin stepping can lose the gain stage's tail and with it the open core's
+        # operating point (fast_hot), so that node starts where the filter has it.
+        *(f".nodeset v({net})={held[net]:.9g}" for net in START_NETS),
         "xdac vcc 0 ib3 itail qtrim0 qtrim1 qtrim2 qtrim3 qtrim4 qtrim5 kq_dac",
         f"xopen vcc 0 inp inn outp outn ib1 ib2 itail {' '.join(OPEN_PORTS).lower()} {OPEN_CELL}",
     ]
@@ -287,8 +292,8 @@ def whole_filter(run, range_name):
                      f"wrdata {path} all", *fb.WRITE_EVERY_NODE_AFTER])
         nodes = read_nodes(path)
         noise = bench.noise(trim.code, run.vdd, run.temp, held.f0)
-    names = {**{net: f"xdut.xcore.{net}" for net in INNER_NETS}, **{net: f"xdut.{net}" for net in BIAS_NETS},
-             **{net: net for net in PINS}}
+    names = {**{net: f"xdut.xcore.{net}" for net in INNER_NETS},
+             **{net: f"xdut.{net}" for net in (*BIAS_NETS, *START_NETS)}, **{net: net for net in PINS}}
     missing = [name for name in names.values() if name not in nodes]
     if missing:
         raise fb.BenchError(f"{path}: no voltage of {', '.join(missing)}")

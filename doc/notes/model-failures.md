@@ -20,3 +20,7 @@ The lags measured on g1, g3, g2 and the gain stage are a few picoseconds, agains
 ## No operating point of the block deck when cold
 
 The block deck first held the core's drives and kept kq_bias and kq_dac as in the filter. At slow_cold (-40 C, 3.0 V) Newton found no operating point of it, neither from zero nor from nodesets taken from a sweep of temperature from 27 C, and gmin and source stepping failed on kq_bias's q core (xq1_q), as in the whole filter (note on bias convergence). Each DC sweep then fell through the whole ladder of fallbacks, and the bench ran for over ten minutes on its first sweep before it was stopped. The deck now holds IB1, IB2 and IB3 at the whole filter's own voltages in place of kq_bias, which gives the core's mirrors and the DAC the same currents. Run by hand at -40 C, the operating point and the four half sweeps of the biquad input and node 1 took 5 s, and the gain stage output at the operating point agreed with the deck that held kq_bias to 0.2 uV. Each DC sweep also runs from the operating point outward in two halves, so that every point starts from its neighbour.
+
+## No operating point of the block deck at fast_hot
+
+With xlim in kq_dac widened to w=2u, the model bench at fast_hot found no operating point of the block deck at code 30 on the 2 MHz range, from zero, from nodesets of a temperature sweep or with any option set of the ladder, and its supply-ramp fallback outran the session's 600 s wait, so the clean-clone CI run of commit f087fae missed dr_2m, dr_20m and model_q at fast_hot (46 of 49 spec items). The deck was already marginal: with xlim at w=1u the same deck converged only by true gmin stepping, and with IB3 fed as a 31.66 uA current in place of its held voltage it failed at either size. Given the whole filter's own voltage of ITAIL as a nodeset, it converges by dynamic gmin stepping, so the block deck now starts that node there. `signoff sim signoff/klobiquad.toml model --corner fast_hot --samples 0` then ran in 3 min 52 s with no fallback and gave dr_2m 47.911 dB and dr_20m 44.100 dB, as in the CI run of commit d698389, and model_q 5.05 %.
