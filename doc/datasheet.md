@@ -2,7 +2,7 @@
 
 klobiquad is a fully balanced, current-tunable Gm-C bandpass filter for the IF strip of a low-power radio on IHP SG13G2. A low-Q npn13G2 biquad (Q0 near 0.7) sits in a shunt positive-feedback loop with an adder and a gain stage, which raises the loaded Q to 10 at 2 MHz or 20 MHz, selected by RANGE. A 6-bit code on QTRIM0 to QTRIM5 sets the gain stage current and so the loop gain and the Q. PTAT references set the stages' currents, so that the centre frequency follows rppd and cmim alone and the loop gain holds over temperature. The circuit is described in the design description.
 
-Each figure names its source. "Extracted" figures come from `signoff run signoff/klobiquad.toml` on commit d698389, run by .ci/run in a clean clone on 2026-12-25, with the filter core simulated from its extracted layout (Magic, capacitance only) and the bias and the trim DAC as schematics. "Model" figures come from the model bench of the same run, whose block data are taken at each corner (design description, section on the model). Min and max are over the corners tt, slow_cold and fast_hot and, where a row names them, their temperature and supply points. Typical is tt at 3.3 V and 27 C.
+Each figure names its source. "Extracted" figures come from `signoff run signoff/klobiquad.toml` on commit 8f18d60, run by .ci/run in a clean clone on 2026-12-25, with the filter core simulated from its extracted layout (Magic, capacitance only) and the bias and the trim DAC as schematics. "Model" figures come from the model bench of the same run, whose block data are taken at each corner (design description, section on the model). Min and max are over the corners tt, slow_cold and fast_hot and, where a row names them, their temperature and supply points. Typical is tt at 3.3 V and 27 C.
 
 ## Ports
 

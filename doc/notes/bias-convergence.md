@@ -63,6 +63,10 @@ The point at -40 C and 3.0 V on the 20 MHz range is therefore not cured by the c
 
 With xlim, the new start-up of kq_bias (note on bias failures) and the node-2 common-mode loop sensing the nodes (note on the core floor plan), `signoff sim signoff/klobiquad.toml opsweep --corner tt,slow_cold,fast_hot --samples 0` gave 0 failures at every one of the 72 points (cells of commit 97c1860, extracted core, 2026-12-25). The point at tt, -40 C, 3.0 V on the 20 MHz range converges with these changes together. Which of the two later changes cured it was not isolated.
 
+### Sweep with xlim at w=2u
+
+With xlim at w=2u, `signoff sim signoff/klobiquad.toml opsweep --corner fast_hot --samples 0` (cells of commit 288f19c, extracted core, 3 min 8 s) found an operating point at all 24 points, among them ff, -40 C, 3.6 V, where the ceiling is 4.75 times IB3. In the clean-clone CI run of commit 8f18d60 the row op_from_zero gave 0 at tt, slow_cold and fast_hot. The 440 trim points under mismatch of the section above were not run again at w=2u.
+
 ## Sweep of 2026-12-25, restructured cores
 
 Each delta-VBE core of kq_bias was redrawn so that no node is left without a diode or resistor to conduct (note on the bias design). `make opsweep` runs `signoff sim signoff/klobiquad.toml opsweep --corner tt,slow_cold,fast_hot --samples 0`, whose command bench benches/opsweep.py solves a plain `op` of the whole filter from zero in a fresh ngspice for each point: -40, 27 and 85 C, 3.0 and 3.6 V, trim codes 0 and 63, both ranges, at each of the three corners (72 points). It uses the sign-off's options (reltol=1e-4, method=gear, rshunt=1e12) and no nodesets, `.ic`, transient or temperature fallback. ngspice's own gmin and source stepping inside `op` count as converged, and its transient fallback counts as a failure. A point also fails when either core holds less than 0.8 or more than 1.2 times nf VT ln 8 across its resistor.
