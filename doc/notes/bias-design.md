@@ -80,4 +80,4 @@ On the 1 ms ramp ngspice stops where node 2 of the core falls under node 1 or co
 
 ## Operating point
 
-A plain `op` of the whole filter from zero, run by `make opsweep` over 72 points, fails at tt, -40 C and 3.0 V on the 20 MHz range and converges elsewhere. Under the solver's shunt every output of both cores is overdriven many times, which the note on bias convergence traces and which the ceiling in kq_dac bounds for IB3 only.
+A plain `op` of the whole filter from zero converges at all 72 points of `make opsweep` (row op_from_zero, 0 at tt, slow_cold and fast_hot in the clean-clone CI run of commit 8f18d60). Under the solver's shunt every output of both cores is overdriven many times, which the note on bias convergence traces and which the ceiling in kq_dac bounds for IB3 only.

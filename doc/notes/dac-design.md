@@ -10,7 +10,7 @@ One LSB is 1/220 of the code-0 current, 0.455 % of I3_0, and the 63 steps span 2
 
 Every mirror device is made of the same finger, sg13_hv_nmos w=1u l=12u, at 1.26 uA. The reference has 21 fingers, the main current source 220, and bit k has 2^k. Ratios between the reference, the main current and the trim bits are therefore exact finger counts, and they hold at every corner without any systematic step at the MSB. At 1.26 uA the finger runs at gm/ID 4.0 (VGS 1.10 V, VDSsat 0.40 V at tt, from the sizing table). The kit's mismatch model then gives a unit sigma of about 1 % (7 mV um threshold term over 12 um², plus the current-factor and width terms), and the MSB transition, which involves all 63 units, has a differential non-linearity of about 0.08 LSB sigma.
 
-The reference is a wide-swing cascoded diode. NIN is the gate of the 21-finger device, and a cascode of 21 w=1u l=1u fingers sits between NIN and its drain, so the reference sees the same VDS as every output (0.65 to 0.82 V over corners). With 36 fingers the gate stayed between 0.98 and 1.12 V at 26.6 uA over the corners run, and it sits somewhat higher with 24. The cascode gate VCB comes from two mirror fingers (2.5 uA) turned round by an sg13_hv_pmos mirror into a w=1u l=30u diode. IB3 enters through xlim, an sg13_hv_nmos of w=2u l=1u with its gate on VCC, which is in triode at the working current and saturates at 1.20 to 6.1 times it over every combination of MOS, passives, temperature and supply, so that ITAIL stays bounded while a solver's shunt overdrives the bias (note on bias convergence). Its ceiling is least at ss MOS with best-case rsil, 85 C and 3.0 V, where IB3 is largest and the gate drive least. Being in series, it leaves the reference current and every ratio as they were. The reference's gate sits at 1.09 to 1.32 V and the pin at most 0.28 V higher.
+The reference is a wide-swing cascoded diode. NIN is the gate of the 21-finger device, and a cascode of 21 w=1u l=1u fingers sits between NIN and its drain, so the reference sees the same VDS as every output (0.65 to 0.82 V over corners). With 36 fingers the gate stayed between 0.98 and 1.12 V at 26.6 uA over the corners run, and it sits somewhat higher with 24. The cascode gate VCB comes from two mirror fingers (2.5 uA) turned round by an sg13_hv_pmos mirror into a w=1u l=30u diode. IB3 enters through xlim, an sg13_hv_nmos of w=2u l=1u with its gate on VCC, which is in triode at the working current and saturates above it at every combination of MOS, passives, temperature and supply, so that ITAIL stays bounded while a solver's shunt overdrives the bias (note on bias convergence). Its ceiling is least at ss MOS with best-case rsil, 85 C and 3.0 V, where IB3 is largest and the gate drive least. Being in series, it leaves the reference current and every ratio as they were. The reference's gate sits at 1.09 to 1.32 V and the pin at most 0.28 V higher.
 
 Each bit has its own cascode (one w=1u l=1u finger per unit) and a steering pair of sg13_hv_nmos switches. The pair sends the bit current either to ITAIL or to VCC, so the sources and cascodes carry a constant current whatever the code. Two inverters per bit buffer the QTRIM pin and drive the pair rail to rail. The main current reaches ITAIL through its own cascode of 110 w=1u l=0.5u fingers. These have the W/L of the other cascode fingers at twice the current and half the drain area, which keeps the capacitance on the tail node low.
 

@@ -20,4 +20,4 @@ With a stand-in reference whose pmos mirror sat in triode, ITAIL came out 16 % l
 
 xlim was first drawn at w=1u l=1u, sized from its ceilings at slow_cold, tt and fast_hot alone. At ss MOS with best-case passives, 85 C and 3.0 V its ceiling is 28.5 uA, while the rsil ΔVBE core gives 31.6 uA there, since best-case rsil and heat both raise IB3. 1.46 V fell across xlim, the bias output left saturation and IB3 was held at 0.905 of its value at 3.3 V. ITAIL follows I3, and Q = Q0/(1 - L) turned that loss into a held Q of 4.31 (2 MHz) and 4.37 (20 MHz) at the crossing ss_bcs_hot, against 7 to 13. No CI corner puts slow MOS against low-value rsil, and the crossings had last run before xlim existed.
 
-xlim is now w=2u l=1u. Its ceiling lies 1.20 times over IB3 at that point and 1.20 to 6.1 times over it at every combination of MOS, passives, temperature and supply (note on bias convergence), and the held Q there is 9.31 and 9.27. The crossing is kept as the rows q_held_2m_ss_bcs_hot and q_held_20m_ss_bcs_hot in benches/crossings.toml, which `make crossings` runs.
+xlim is now w=2u l=1u, whose ceiling lies above IB3 at every combination of MOS, passives, temperature and supply (note on bias convergence), and the held Q there is 9.31 and 9.27. The crossing is kept as the rows q_held_2m_ss_bcs_hot and q_held_20m_ss_bcs_hot in benches/crossings.toml, which `make crossings` runs.
